@@ -1,0 +1,47 @@
+lucai_bias start-up from 1 us and 100 us supply ramps, core mirror load
+.option num_threads=1
+.param ramp=1u
+
+* SUPPLY AND REFERENCE
+Vsupply vdd 0 PWL(0 0 100n 0 {100n + ramp} {vdd})
+Vrefin ref_in 0 PULSE(0 {vdd} 0 100p 100p 19.9n 40n)
+xref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+
+* DEVICE UNDER TEST
+Vbias vdd vdd_bias 0
+xbias vdd_bias 0 ref pb nb lucai_bias
+
+* NB LOAD
+* The measured unit sinks from an LVT diode to keep its drain in saturation at 1.6 V.
+XMNU nb_unit nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
+Vunit nb_unit_top nb_unit 0
+XMNUD nb_unit_top nb_unit_top vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+XMNL nb_load nb 0 0 sky130_fd_pr__nfet_01v8 L=1 W=78 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 nrd=0.0037 nrs=0.0037 mult=1
+XMNLD nb_load nb_load vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=156 nf=39 ad=23.2 as=23.2 pd=171.6 ps=171.6 nrd=0.0019 nrs=0.0019 mult=1
+
+* PB LOAD
+XMPU pb_unit pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1
+Vpunit pb_unit pb_unit_bottom 0
+XMPUD pb_unit_bottom pb_unit_bottom 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 mult=1
+XMPL pb_load pb vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=156 nf=39 ad=23.2 as=23.2 pd=171.6 ps=171.6 nrd=0.0019 nrs=0.0019 mult=1
+XMPLD pb_load pb_load 0 0 sky130_fd_pr__nfet_01v8 L=1 W=78 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 nrd=0.0037 nrs=0.0037 mult=1
+
+.save v(vdd) v(nb) v(pb) i(vunit) i(vpunit) i(vbias)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* FAST RAMP
+tran 0.1n 7.1u 0 1n
+wrdata bias_fast.dat v(vdd) i(vunit) i(vpunit) v(nb) v(pb) i(vbias)
+destroy all
+
+* SLOW RAMP
+alterparam ramp=100u
+reset
+tran 0.1n 106.1u 0 1n
+wrdata bias_slow.dat v(vdd) i(vunit) i(vpunit) v(nb) v(pb) i(vbias)
+.endc
+.end

@@ -1,0 +1,70 @@
+LUCAI buffer into the divider at codes 0 and 31
+.include "../spice/lucai_core.spice"
+.option num_threads=1
+.param ten=1.6u trst=1.7u bits=0
+
+* SUPPLIES
+* The buffer and the divider have supplies of their own, so that each one's current can be read.
+* All ramp up in 1 us, as at power-up, so that the bias starts as it does in the tile.
+vdd vdd 0 pwl(0 0 1u {vdd})
+vbuffer vdd_buffer 0 pwl(0 0 1u {vdd})
+vdivider vdd_divider 0 pwl(0 0 1u {vdd})
+vdrive vdrive 0 pwl(0 0 1u {vdd})
+
+* REFERENCE
+vrefin refin 0 pulse(0 {vdd} 3n 100p 100p 19.9n 40n)
+xdref refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2
+
+* ENABLE AND RESET
+venin enin 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+xden enin 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_2
+vrstin rstin 0 pwl(0 0 {trst} 0 {trst + 100p} {vdd})
+xdrst rstin 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
+
+* CODE
+vcode codein 0 {vdd * bits}
+xdc0 codein 0 0 vdrive vdrive code0 sky130_fd_sc_hd__buf_2
+xdc1 codein 0 0 vdrive vdrive code1 sky130_fd_sc_hd__buf_2
+xdc2 codein 0 0 vdrive vdrive code2 sky130_fd_sc_hd__buf_2
+xdc3 codein 0 0 vdrive vdrive code3 sky130_fd_sc_hd__buf_2
+xdc4 codein 0 0 vdrive vdrive code4 sky130_fd_sc_hd__buf_2
+
+* CIRCUIT
+xbias vdd 0 ref pb nb lucai_bias
+xcore vdd 0 pb nb en code0 code1 code2 code3 code4 xp xn lucai_core
+xbuffer vdd_buffer 0 xp xn ck lucai_buffer
+xdivider vdd_divider 0 ck rst_n out lucai_div8
+
+* LOADS AS AT THE TOP LEVEL
+* CK also feeds the full-rate output buffer, and OUT the trim counter. Each wire is about 5 fF.
+xckout ck 0 0 vdd vdd ck_out sky130_fd_sc_hd__clkbuf_4
+xwire_ck ck 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45 MF=1
+xcount out 0 0 vdd vdd count sky130_fd_sc_hd__clkbuf_1
+xwire_out out 0 sky130_fd_pr__cap_mim_m3_1 W=1.45 L=1.45 MF=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(ck) v(out) i(vbuffer) i(vdivider)
+
+* CODE 0
+* Only the settled oscillation, from 300 ns after EN, is kept.
+tran 10p 2.05u 1.9u 20p
+let buffer = -1000 * i(vbuffer)
+let divider = -1000 * i(vdivider)
+meas tran buffer_ma avg buffer from=1.9u to=2.05u
+meas tran divider_ma avg divider from=1.9u to=2.05u
+wrdata buffer_code0.dat v(vdd) v(ck) v(out)
+
+* CODE 31
+alterparam bits=1
+reset
+tran 10p 2.05u 1.9u 20p
+let buffer = -1000 * i(vbuffer)
+let divider = -1000 * i(vdivider)
+meas tran buffer_ma avg buffer from=1.9u to=2.05u
+meas tran divider_ma avg divider from=1.9u to=2.05u
+wrdata buffer_code31.dat v(vdd) v(ck) v(out)
+.endc
+.end

@@ -1,0 +1,28 @@
+* Core fixture for the stability and phase-noise benches: bias, core and the buffer's load
+* Parameters: ten (EN rises). The deck drives c0in..c4in, the code bits ahead of their kit buffers.
+
+* SUPPLIES
+* Both supplies ramp up in 1 us, as at power-up, so that the bias starts as it does in the tile.
+vdd vdd 0 pwl(0 0 1u {vdd})
+vdrive vdrive 0 pwl(0 0 1u {vdd})
+
+* REFERENCE
+vrefin refin 0 pulse(0 {vdd} 3n 100p 100p 19.9n 40n)
+xdref refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2
+
+* ENABLE
+venin enin 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+xden enin 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_2
+
+* CODE BUFFERS
+xdc0 c0in 0 0 vdrive vdrive code0 sky130_fd_sc_hd__buf_2
+xdc1 c1in 0 0 vdrive vdrive code1 sky130_fd_sc_hd__buf_2
+xdc2 c2in 0 0 vdrive vdrive code2 sky130_fd_sc_hd__buf_2
+xdc3 c3in 0 0 vdrive vdrive code3 sky130_fd_sc_hd__buf_2
+xdc4 c4in 0 0 vdrive vdrive code4 sky130_fd_sc_hd__buf_2
+
+* CIRCUIT
+xbias vdd 0 ref pb nb lucai_bias
+xcore vdd 0 pb nb en code0 code1 code2 code3 code4 xp xn lucai_core
+xbuffer vdd 0 xp xn ck lucai_buffer
+xdivider vdd 0 ck vdrive div lucai_div8

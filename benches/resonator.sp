@@ -1,0 +1,75 @@
+LUCAI resonator: frequency in transient, then loss, pair conductance and noise in AC at the bias of the same run
+.include "../spice/lucai_core.spice"
+.include "fixture_hold.spice"
+.option num_threads=1
+.param ten=1.6u tcode=1.9u
+
+* CODE
+* Code 0 until tcode, then code 31
+vc0 c0in 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
+vc1 c1in 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
+vc2 c2in 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
+vc3 c3in 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
+vc4 c4in 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xp) v(xn) v(pb) v(nb) v(vdd)
+tran 10p 2.2u 1.5u 20p
+wrdata resonator.dat v(xp) v(xn)
+meas tran pbhold avg v(pb) from=1.7u to=2.2u
+meas tran nbhold avg v(nb) from=1.7u to=2.2u
+meas tran vsupply avg v(vdd) from=1.7u to=2.2u
+set held_pb = $&pbhold
+set held_nb = $&nbhold
+set supply = $&vsupply
+
+* HOLD THE BIAS
+* The AC and noise runs need every vector saved.
+delete all
+alter rlinkp = 1e9
+alter rlinkn = 1e9
+alter rholdp = 1
+alter rholdn = 1
+alter vholdp dc = $held_pb
+alter vholdn dc = $held_nb
+alter @vdd[pwl] = [ 0 $supply 1 $supply ]
+alter @vdrive[pwl] = [ 0 $supply 1 $supply ]
+
+* CODE 0
+ac lin 2001 200meg 1.6g
+let zre = real(v(xp) - v(xn))
+let zim = imag(v(xp) - v(xn))
+wrdata ac_off0.dat zre zim
+noise v(xp,xn) ip lin 2001 200meg 1.6g
+setplot noise1
+wrdata noise0.dat onoise_spectrum
+alter @venin[pwl] = [ 0 $supply 1 $supply ]
+ac lin 2001 200meg 1.6g
+let zre = real(v(xp) - v(xn))
+let zim = imag(v(xp) - v(xn))
+wrdata ac_on0.dat zre zim
+
+* CODE 31
+alter @venin[pwl] = [ 0 0 1 0 ]
+alter @vc0[pwl] = [ 0 $supply 1 $supply ]
+alter @vc1[pwl] = [ 0 $supply 1 $supply ]
+alter @vc2[pwl] = [ 0 $supply 1 $supply ]
+alter @vc3[pwl] = [ 0 $supply 1 $supply ]
+alter @vc4[pwl] = [ 0 $supply 1 $supply ]
+ac lin 2001 200meg 1.6g
+let zre = real(v(xp) - v(xn))
+let zim = imag(v(xp) - v(xn))
+wrdata ac_off31.dat zre zim
+noise v(xp,xn) ip lin 2001 200meg 1.6g
+setplot noise3
+wrdata noise31.dat onoise_spectrum
+alter @venin[pwl] = [ 0 $supply 1 $supply ]
+ac lin 2001 200meg 1.6g
+let zre = real(v(xp) - v(xn))
+let zim = imag(v(xp) - v(xn))
+wrdata ac_on31.dat zre zim
+.endc
+.end

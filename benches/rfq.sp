@@ -1,0 +1,58 @@
+LUCAI Rf technique: resonator Q and inductance near 600 MHz with Rf and with Rf shorted, at one bias
+.include "../spice/lucai_core.spice"
+.include "fixture_hold.spice"
+.option num_threads=1
+.param ten=1 b4=1
+
+* CODE 16
+vc0 c0in 0 0
+vc1 c1in 0 0
+vc2 c2in 0 0
+vc3 c3in 0 0
+vc4 c4in 0 {vdd * b4}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pb) v(nb) v(vdd) v(xp)
+tran 1n 1.8u 1.3u 2n
+meas tran x_dc_off_v avg v(xp) from=1.5u to=1.8u
+meas tran pbhold avg v(pb) from=1.5u to=1.8u
+meas tran nbhold avg v(nb) from=1.5u to=1.8u
+meas tran vsupply avg v(vdd) from=1.5u to=1.8u
+set held_pb = $&pbhold
+set held_nb = $&nbhold
+set supply = $&vsupply
+
+* HOLD THE BIAS
+* The AC runs need every vector saved.
+delete all
+alter rlinkp = 1e9
+alter rlinkn = 1e9
+alter rholdp = 1
+alter rholdn = 1
+alter vholdp dc = $held_pb
+alter vholdn dc = $held_nb
+alter @vdd[pwl] = [ 0 $supply 1 $supply ]
+alter @vdrive[pwl] = [ 0 $supply 1 $supply ]
+alter @vc4[dc] = $supply
+
+* WITH RF
+ac lin 3001 200meg 3.2g
+let zre = real(v(xp) - v(xn))
+let zim = imag(v(xp) - v(xn))
+wrdata rf.dat zre zim
+
+* RF SHORTED
+* Both sections of each kit resistor are set to a milliohm, so G sits on X at the same bias.
+alter @r.xcore.xhalfp.xrf.rbody[resistance] = 1e-3
+alter @r.xcore.xhalfp.xrf.rhead[resistance] = 1e-3
+alter @r.xcore.xhalfn.xrf.rbody[resistance] = 1e-3
+alter @r.xcore.xhalfn.xrf.rhead[resistance] = 1e-3
+ac lin 3001 200meg 3.2g
+let zre = real(v(xp) - v(xn))
+let zim = imag(v(xp) - v(xn))
+wrdata norf.dat zre zim
+.endc
+.end

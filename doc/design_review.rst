@@ -1,0 +1,92 @@
+LUCAI design review
+===================
+
+The plan was read by reviewers who had no part in it, with only the specification, the plan and the locked rows.
+They worked concrete cases by arithmetic, without simulation, and the plan was changed for every finding.
+A second reading of the plan added five cases (R1 to R5).
+The last column names the bench or run that covers each case and what it showed so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - With a res_high_po beta multiplier the frequency follows 1/RC, so code 31 at ff_cold stays above 540 MHz
+       and the first step is 3.2 to 3.7%. The range needed (2.02 to 2.10) exceeds the 1.93 that a 3% step allows.
+     - high
+     - The beta multiplier's resistor is a cap_mim_m3_1 switched at REF, so gm follows f_REF times a MIM
+       capacitance and the kit's R and C corners cancel. REF runs whenever the oscillator runs.
+     - tune rows at four corners
+   * - 2
+     - The gyrator limits the amplitude before the pair does. M2 cuts off at 37 to 58 mV a side and the transient
+       runs 4 to 11% below the AC resonance that the model is fitted to.
+     - high
+     - The pair's tail limits the amplitude. C_Y/C_X is set near gm1/gm2, so Y swings no more than X.
+     - margin bench prints the transient and AC zero-phase frequencies at codes 0 and 31
+   * - 3
+     - M2 carried the difference of the pair current and M3, so a pair-to-M1 offset moved its current 1.5 times
+       as much. The worst of 40 samples at ss_hot, code 0, was near 635 MHz.
+     - high
+     - M5 sinks the current of M2, the pair has an nfet tail, and M3 returns half the tail as a pfet mirror.
+     - margin rows, 40 samples at ss_hot
+   * - 4
+     - With EN low nothing held X, so the AC bench needed the pair on and the model counted the pair twice.
+     - high
+     - M5 holds X with EN low. The AC loss is taken with the pair off.
+     - enlow bench (DC level of X with EN low and high, conductance at codes 0 and 31)
+   * - 5
+     - At ss_cold the stack through a half leaves about 0.15 V for the swing at Y, and body effect on M2 takes
+       the rest.
+     - medium
+     - M2 sits in an isolated p-well with its body at X. The buffer is designed for 50 mV a side.
+     - tune, startup and buffer benches at ss_cold
+   * - 6
+     - With 3% local steps the trim error bound is 2.03 to 2.24% at the slow corners.
+     - medium
+     - The switched-MIM bias brings the steps near the landing codes to about 2.2%.
+     - trim bench (main_typical); cal_error and main_every_corner are not built yet
+   * - 7
+     - Calibration that starts while the bias still settles can clear the MSB at ff_cold and end 19% high.
+     - medium
+     - The trim logic's reset is released after the bias has settled, which bias_startup bounds.
+     - bias bench; the top bench with the trim logic is not built yet
+   * - 8
+     - The CPU budget was low for a top bench of about 171 transistors.
+     - low
+     - Budget raised, and planted faults aim at short benches.
+     - CI wall time, recorded in the README
+   * - R1
+     - The 600 MHz node CK ended at the divider, so the tile received only f/8.
+     - high
+     - lucai has a CK_OUT port driven from CK through a kit clock buffer (clkbuf_4). The power and trim benches
+       load it with four clkbuf_8 inputs and 30 fF of wire.
+     - power and trim benches
+   * - R2
+     - Only the leaf cells would be drawn and checked, so a wiring fault between cells, or 25 fF of wire on X and Y
+       (6% in frequency), would pass every row.
+     - high
+     - The assembled lucai_core gets its own analog configuration and layout key, with DRC and LVS, and its
+       extracted netlist serves every row that names the extracted core.
+     - not built yet: the core is not drawn (listed in signoff/pending)
+   * - R3
+     - A reference that starts 10 us after reset release leaves the bias unsettled during the first window, so the
+       MSB is cleared and the search ends 7% high with DONE set.
+     - high
+     - The trim logic waits 48 REF cycles after reset, and the bias settling is bounded from the first REF edge.
+     - not built yet: the trim logic and its top bench with a late REF (listed in signoff/pending)
+   * - R4
+     - The margin samples forced PB and NB, so they held no bias mismatch, which can move f(0) by 5% or more.
+     - high
+     - Each margin sample settles lucai_bias and the core together in transient with mismatch in both, and the AC
+       part uses that sample's averaged PB and NB.
+     - margin bench
+   * - R5
+     - EN was to turn M3 off, but lucai_half had no port for its gate, so M3 kept feeding X with the pair off.
+     - high
+     - lucai_half has a port PT for the gate of M3, driven by lucai_pair from a pfet mirror of its EN-switched tail.
+     - enlow bench
