@@ -66,9 +66,14 @@ def crossings(t, v, level=0.0, rising=True):
     return t[index] + share * (t[index + 1] - t[index])
 
 
-def frequency(t, v, start=None, stop=None, level=None, least_cycles=3):
-    """Mean frequency over whole cycles between rising crossings in the window. level defaults to the mean."""
+def frequency(t, v, start=None, stop=None, level=None, least_cycles=3, least_swing=1e-3):
+    """Mean frequency over whole cycles between rising crossings in the window. level defaults to the mean.
+
+    A signal that swings less than least_swing peak to peak is taken as still, since numerical noise crosses too.
+    """
     t, v = window(t, v, start, stop)
+    if np.ptp(v) < least_swing:
+        raise MeasureError(f"the signal swings {np.ptp(v):.3g} V, under {least_swing:.3g} V")
     level = float(np.mean(v)) if level is None else level
     edges = crossings(t, v, level)
     if edges.size < least_cycles + 1:
@@ -119,16 +124,25 @@ def cycle_amplitudes(t, v, start=None, stop=None):
     return np.array(times), np.array(amplitude)
 
 
-def rise_time(t, v, enable, fraction=0.9, final_cycles=40):
-    """Time from enable until the peak amplitude first reaches fraction of its final value (the mean of the last peaks)."""
+def rise_time(t, v, enable, fraction=0.9, final_cycles=40, least=5e-3, drift=0.1):
+    """Time from enable until the peak amplitude first reaches fraction of its final value.
+
+    The final value is the mean of the last peaks. It must exceed least, and the peaks before them must lie within
+    drift of it, so that a signal that never started or is still growing gives no figure.
+    """
     times, amplitude = cycle_amplitudes(t, v, start=enable)
     if amplitude.size < 2 * final_cycles:
         raise MeasureError(f"{amplitude.size} half cycles after enable, {2 * final_cycles} needed to find the final amplitude")
     final = float(np.mean(amplitude[-final_cycles:]))
-    if final <= 0:
-        raise MeasureError("no oscillation")
-    reached = np.nonzero(amplitude >= fraction * final)[0]
-    return float(times[reached[0]] - enable), final
+    if final < least:
+        raise MeasureError(f"no oscillation: the final amplitude is {final:.3g} V")
+    before = float(np.mean(amplitude[-2 * final_cycles:-final_cycles]))
+    if abs(before - final) > drift * final:
+        raise MeasureError(f"the amplitude is still moving ({before:.3g} V, then {final:.3g} V)")
+    reached = np.nonzero(amplitude >= fraction * final)[0][0]
+    if reached >= amplitude.size - 2 * final_cycles:
+        raise MeasureError("the amplitude reaches its final value only in the last peaks of the record")
+    return float(times[reached] - enable), final
 
 
 # CODES

@@ -158,3 +158,23 @@ def test_leeson_rejects_bad_input():
         measure.leeson_dbc(float("nan"), 1e3, 0.1, 600e6, 5.0, 1e6)
     with pytest.raises(MeasureError):
         measure.leeson_dbc(1e-22, 1e3, -0.1, 600e6, 5.0, 1e6)
+
+
+def test_rise_time_rejects_growth_that_has_not_settled():
+    t = np.linspace(0, 300e-9, 300001)
+    enable = 20e-9
+    envelope = np.where(t < enable, 1e-4, 0.1 * (t - enable) / 280e-9 + 1e-4)
+    with pytest.raises(MeasureError):
+        measure.rise_time(t, envelope * np.sin(2 * math.pi * 600e6 * t), enable)
+
+
+def test_rise_time_rejects_noise_floor():
+    t = np.linspace(0, 300e-9, 300001)
+    with pytest.raises(MeasureError):
+        measure.rise_time(t, 1e-9 * np.sin(2 * math.pi * 600e6 * t), 20e-9)
+
+
+def test_frequency_rejects_numerical_noise():
+    t, v = sine(600e6, amplitude=1e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(t, v)
