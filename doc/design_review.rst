@@ -21,40 +21,46 @@ The last column names the bench or run that covers each case and what it showed 
      - high
      - The beta multiplier's resistor is a cap_mim_m3_1 switched at REF, so gm follows f_REF times a MIM
        capacitance and the kit's R and C corners cancel. REF runs whenever the oscillator runs.
-     - tune rows at four corners
+     - tune bench at four corners: 877, 618 and 494 MHz at codes 0, 16 and 31 at tt, 996, 711 and 570 MHz at
+       ff_cold, no oscillation at ss_hot and ss_cold, so the slow-to-fast spread is not known yet (open)
    * - 2
      - The gyrator limits the amplitude before the pair does. M2 cuts off at 37 to 58 mV a side and the transient
        runs 4 to 11% below the AC resonance that the model is fitted to.
      - high
      - The pair's tail limits the amplitude. C_Y/C_X is set near gm1/gm2, so Y swings no more than X.
-     - margin bench prints the transient and AC zero-phase frequencies at codes 0 and 31
+     - margin bench at tt: 876 against 922 MHz at code 0 (-5.0%) and 494 against 513 MHz at code 31 (-3.7%), with
+       126 and 74 mV a side; no oscillation at ss_hot (open, see the note on the amplitude)
    * - 3
      - M2 carried the difference of the pair current and M3, so a pair-to-M1 offset moved its current 1.5 times
        as much. The worst of 40 samples at ss_hot, code 0, was near 635 MHz.
      - high
      - M5 sinks the current of M2, the pair has an nfet tail, and M3 returns half the tail as a pfet mirror.
-     - margin rows, 40 samples at ss_hot
+     - margin rows, 40 samples at ss_hot: no sample oscillates (open); at tt without mismatch the ratio is 1.61 at
+       code 0 and 1.31 at code 31
    * - 4
      - With EN low nothing held X, so the AC bench needed the pair on and the model counted the pair twice.
      - high
      - M5 holds X with EN low. The AC loss is taken with the pair off.
-     - enlow bench (DC level of X with EN low and high, conductance at codes 0 and 31)
+     - margin bench: G_res 0.69 mS at code 0 and 0.85 mS at code 31 at tt, positive; rfq bench: X holds 0.68 V
+       at tt, 0.62 V at ff_cold and 0.71 V at ss_cold with EN low
    * - 5
      - At ss_cold the stack through a half leaves about 0.15 V for the swing at Y, and body effect on M2 takes
        the rest.
      - medium
      - M2 sits in an isolated p-well with its body at X. The buffer is designed for 50 mV a side.
-     - tune, startup and buffer benches at ss_cold
+     - tune, startup and buffer benches at ss_cold: no oscillation; Y sits near 1.54 V of 1.6 V in exploratory AC
+       decks, so M4 has under 0.1 V (open)
    * - 6
      - With 3% local steps the trim error bound is 2.03 to 2.24% at the slow corners.
      - medium
      - The switched-MIM bias brings the steps near the landing codes to about 2.2%.
-     - trim bench (main_typical); cal_error and main_every_corner are not built yet
+     - trim bench at tt: code 18, 598.8 MHz, 0.21%; cal_error and main_every_corner are not built yet
    * - 7
      - Calibration that starts while the bias still settles can clear the MSB at ff_cold and end 19% high.
      - medium
      - The trim logic's reset is released after the bias has settled, which bias_startup bounds.
-     - bias bench; the top bench with the trim logic is not built yet
+     - bias bench: settled within 0.28 us of the end of 1 us and 100 us ramps at four corners; the top bench with
+       the trim logic is not built yet
    * - 8
      - The CPU budget was low for a top bench of about 171 transistors.
      - low
@@ -89,4 +95,4 @@ The last column names the bench or run that covers each case and what it showed 
      - EN was to turn M3 off, but lucai_half had no port for its gate, so M3 kept feeding X with the pair off.
      - high
      - lucai_half has a port PT for the gate of M3, driven by lucai_pair from a pfet mirror of its EN-switched tail.
-     - enlow bench
+     - rfq and margin benches, with EN low through PT

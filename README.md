@@ -22,28 +22,34 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by `signoff sim signoff/lucai.toml BENCH --corner C` on the sources of this commit, unless the run column says otherwise.
-The slow corners (ss_hot, ss_cold) do not oscillate yet, so every row that runs there is open.
-signoff/pending lists each open row with its reason.
+Every figure below comes from the schematic, since no block is drawn yet.
+The slow corners (ss_hot, ss_cold) do not oscillate yet, and at ff_cold the oscillator does not start from EN at code 31, so every row that runs there is open.
+signoff/pending lists each open row with its reason, and the last lines of `signoff run` say whether the whole is signed off.
 
 | Row | Limit | Worst figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| tune_code0 | > 660 MHz | 877 MHz (tt), 996 MHz (ff_cold); no oscillation at ss_hot, ss_cold | ss_hot, ss_cold | schematic | tune bench, four corners |
-| tune_code31 | < 540 MHz | 570 MHz | ff_cold | schematic | tune bench (494 MHz at tt) |
-| tune_step | ≤ 3% | 2.69% (tt), 2.65% (ff_cold) | tt | schematic | tune bench |
-| startup_code0 | ≤ 200 ns | 38 ns at tt | tt only | schematic | startup bench at tt |
-| startup_code31 | ≤ 200 ns | 88 ns at tt | tt only | schematic | startup bench at tt |
-| margin_* | gm ≥ 1.5 G_res, f straddles 540..660 MHz, 40 samples | no oscillation at ss_hot | ss_hot | schematic | not met |
-| buffer_swing | ≥ 90% | 104% at tt | tt only | schematic | buffer bench at tt |
-| buffer_duty | 45 to 55% | 49.6% at tt | tt only | schematic | buffer bench at tt |
-| power | ≤ 5.2 mW | 2.19 mW (1.22 mA) | tt | schematic | power bench |
-| main_typical | ≤ 2% | see the trim run below | tt | schematic | trim bench |
-| bias_startup | ≤ 2 us | 0.28 us | ss_hot, 1 us ramp | schematic | bias bench, four corners |
-| cm_stability | ≥ 20 dB | 52.8 dB at tt | tt only | schematic | stability bench at tt |
-| cal_time, cal_error, model_agreement | | not built | | model | |
+| tune_code0 | > 660 MHz | no oscillation (877 MHz at tt, 996 MHz at ff_cold) | ss_hot, ss_cold | schematic | tune bench |
+| tune_code31 | < 540 MHz | no oscillation; 570 MHz at ff_cold (494 MHz at tt) | ss_hot, ss_cold, ff_cold | schematic | tune bench |
+| tune_step | ≤ 3% | no oscillation; 2.69% at tt, 2.65% at ff_cold | ss_hot, ss_cold | schematic | tune bench |
+| startup_code0 | ≤ 200 ns | no oscillation; still growing after 350 ns at ff_cold; 38 ns at tt | ss_hot, ss_cold, ff_cold | schematic | startup bench |
+| startup_code31 | ≤ 200 ns | no oscillation; 88 ns at tt | ss_hot, ss_cold, ff_cold | schematic | startup bench |
+| margin_gm_code0, margin_gm_code31 | ≥ 1.5, 40 samples | no oscillation in any sample (1.61 and 1.31 at tt, no mismatch) | ss_hot | schematic | margin bench |
+| margin_f_code0, margin_f_code31 | > 660 and < 540 MHz, 40 samples | no oscillation in any sample | ss_hot | schematic | margin bench |
+| buffer_swing | ≥ 90% | no input at the slow corners; 104% at tt | ss_hot, ss_cold, ff_cold | schematic | buffer bench |
+| buffer_duty | 45 to 55% | no input at the slow corners; 49.6% at tt | ss_hot, ss_cold, ff_cold | schematic | buffer bench |
+| power | ≤ 5.2 mW | 2.18 mW (1.21 mA) | tt | schematic | power bench |
+| main_typical | ≤ 2% | 0.21% (code 18, 598.8 MHz) | tt | schematic | trim bench |
+| bias_startup | ≤ 2 us | 0.28 us | ss_hot, 1 us ramp | schematic | bias bench |
+| cm_stability | ≥ 20 dB | no oscillation to kick; 52.8 dB at tt | ss_hot, ss_cold, ff_cold | schematic | stability bench |
+| cal_time, cal_error, model_agreement | 16 us, 2%, 3% | not built | | model | |
 | main_every_corner | ≤ 2% | not built | | transistors | |
-| rtl_*, flow_* | | not built | | | |
-| phase_noise (stretch) | ≤ -95 dBc/Hz | see the margin and pn benches | | schematic, .noise estimate | |
+| rtl_bench, rtl_reset, flow_setup, flow_hold, flow_violations | | not built | | | |
+| phase_noise (stretch) | ≤ -95 dBc/Hz | -87.1 dBc/Hz at tt | tt | schematic, Leeson estimate from .noise | pn bench |
+| rf_q_gain (project row) | ≥ 1 | no resonance found at ss_hot; 2.20 at tt (Q 2.32 with Rf, 1.06 with Rf shorted; L 138 and 91 nH), 2.25 at ss_cold, 2.11 at ff_cold | ss_hot | schematic | rfq bench |
+| g_res_code0, g_res_code31 (project rows) | > 0 mS | not measured where the transient does not oscillate; 0.69 and 0.85 mS at tt | ss_hot, ss_cold, ff_cold | schematic | margin bench |
+
+Every figure comes from one whole `signoff run signoff/lucai.toml` of these sources in a fresh clone, as `.ci/run` runs it. On 8 cores the spec check took 42 minutes and the whole of `.ci/run` about 45; the margin bench's 40 samples and the trim bench's five sequential whole-circuit runs (about 14 minutes) take most of it, so a 2-core machine needs about three times as long.
+The phase-noise estimate takes the tank's noise from .noise with the pair off, adds 2kTγgm_p for the pair with γ = 1, and applies Leeson's law with the resonator's Q and the transient amplitude, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The tuning curve at tt and ff_cold is in doc/plots/tuning.png, drawn by scripts/plot_tuning.py from the tune runs.
 

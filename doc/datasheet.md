@@ -2,7 +2,7 @@
 
 LUCAI is a 600 MHz clock source for one accelerator tile on SKY130.
 It is trimmed at power-up by a 5-bit code and needs no inductor.
-Every figure here comes from the schematic in ngspice with the kit's models, from the benches named beside it; no block is drawn or extracted yet.
+Every figure here comes from the schematic in ngspice with the kit's models, from the benches named beside it in one whole `signoff run`; no block is drawn or extracted yet.
 
 ## Operation
 
@@ -17,13 +17,14 @@ On transistors at tt the search ends on code 18 at 598.8 MHz, 0.21% from 600 MHz
 |---|---|---|
 | Frequency at code 0, 16, 31 | 877, 618, 494 MHz | tune |
 | Largest step between codes | 2.69% | tune |
-| Supply power, running at code 16 | 2.19 mW (1.22 mA) | power |
-| Supply current with EN low | 1.14 mA | power |
+| Supply power, running at code 16 | 2.18 mW (1.21 mA) | power |
+| Supply current with EN low | 1.13 mA | power |
 | Amplitude per side, code 0 and 31 | 126 and 74 mV | startup |
 | Start-up to 90%, code 0 and 31 | 38 and 88 ns | startup |
 | Buffer swing and duty cycle | 104%, 49.6 to 49.9% | buffer |
 | Common-mode decay in 50 ns | 52.8 dB | stability |
-| Resonator Q at code 16, with and without Rf | 2.3 and 1.1 | rfq |
+| Resonator Q and L per node at code 16, with Rf and with Rf shorted | 2.32 and 138 nH, 1.06 and 91 nH | rfq |
+| DC level of X with EN low | 0.68 V | rfq |
 | Phase noise at 1 MHz (Leeson estimate from .noise) | -87 dBc/Hz | pn |
 
 The idle current is high because the halves' sources, M4 and M5, stay on with EN low, so that X keeps its operating point, and the buffer's self-biased stages rest at their switching points.
