@@ -194,3 +194,8 @@ C {lab_pin.sym} 3080 -300 0 0 {name=l119 lab=PB}
 C {lab_pin.sym} 3120 -270 0 1 {name=l120 lab=PB}
 C {lab_pin.sym} 3120 -300 0 1 {name=l121 lab=VDD}
 T {PB unit diode} 3060 -255 0 0 0.2 0.2 {}
+T {mirror of M3, 5 uA} 1330 -260 0 0 0.2 0.2 {}
+T {latch inverter} 1730 340 0 0 0.2 0.2 {}
+T {latch inverter} 1730 540 0 0 0.2 0.2 {}
+T {holds START_N low at power-up} 1930 540 0 0 0.2 0.2 {}
+T {one unit into the PB diode} 2930 -60 0 0 0.2 0.2 {}

@@ -161,3 +161,4 @@ T {It is sized near half the drive of MN3 and MP3.} 760 390 0 0 0.2 0.2 {}
 T {Stage 2 is biased at its own trip point, because a trip offset from stage 1} 760 430 0 0 0.2 0.2 {}
 T {moved the duty cycle by up to 5% under mismatch at ss, -40 C. The latch sits} 760 455 0 0 0.2 0.2 {}
 T {after stage 3 because on stage 2 it made a relaxation oscillator with R3 and R4.} 760 480 0 0 0.2 0.2 {}
+T {stage 2, sized as stage 1} -10 -460 0 0 0.2 0.2 {}

@@ -29,3 +29,5 @@ C {lab_pin.sym} 690 -20 0 1 {name=l14 lab=OUT}
 C {lab_pin.sym} 690 0 0 1 {name=l15 lab=EIGHTH_N}
 T {toggle through Q_N} -70 60 0 0 0.2 0.2 {}
 T {RIPPLE DIVIDE BY 8} -70 -120 0 0 0.4 0.4 {}
+T {clocked by x1 Q_N, f/4} 230 60 0 0 0.2 0.2 {}
+T {clocked by x2 Q_N, f/8 at Q} 530 60 0 0 0.2 0.2 {}
