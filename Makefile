@@ -4,9 +4,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists sim test signoff plots clean
+.PHONY: all netlists venv sim test signoff plots clean
 
-all: netlists
+all: netlists venv
 
 netlists: $(NETLISTS)
 
@@ -16,19 +16,31 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-sim: netlists
-	signoff sim signoff/lucai.toml trim --corner $(CORNER)
+# signoff sim shows figures only, so the search's steps are read back from the command's log
+sim: netlists venv
+	signoff sim signoff/lucai.toml trim --corner $(CORNER); status=$$?; \
+	grep '^step ' build/signoff/lucai.sim.trim/spec/trim/$(CORNER)/command.log; exit $$status
 
-test:
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
-	python3 -m pytest -q tests
+# The benches' measurements and the tests run in a virtual environment of their own under build/
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-signoff: netlists
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	@touch $@
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists venv
 	signoff run signoff/lucai.toml
 
 # The tuning plot is drawn from the tune runs of a whole sign-off
 plots:
-	python3 scripts/plot_tuning.py doc/plots/tuning.png tt=build/signoff/lucai/spec/tune/tt ff_cold=build/signoff/lucai/spec/tune/ff_cold
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png tt=build/signoff/lucai/spec/tune/tt ff_cold=build/signoff/lucai/spec/tune/ff_cold
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 LUCAI buffer into the divider at codes 0 and 31
 .include "../spice/lucai_core.spice"
 .option num_threads=1
-.param ten=1.6u trst=1.7u bits=0
+.param ten=2.0u trst=2.1u bits=0
 
 * SUPPLIES
 * The buffer and the divider have supplies of their own, so that each one's current can be read.
@@ -31,9 +31,15 @@ xdc4 codein 0 0 vdrive vdrive code4 sky130_fd_sc_hd__buf_2
 
 * CIRCUIT
 xbias vdd 0 ref pb nb lucai_bias
-xcore vdd 0 pb nb en code0 code1 code2 code3 code4 xp xn lucai_core
-xbuffer vdd_buffer 0 xp xn ck lucai_buffer
+xcore vdd 0 pb nb en tg code0 code1 code2 code3 code4 xp xn yp yn lucai_core
+xlevel vdd 0 nb en yp yn tg lucai_level
+xbuffer vdd_buffer 0 yp yn ck lucai_buffer
 xdivider vdd_divider 0 ck rst_n out lucai_div8
+
+* KICK
+vkick kick 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+rkick kick kickr 100
+xkick kickr yp sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 
 * LOADS AS AT THE TOP LEVEL
 * CK also feeds the full-rate output buffer, and OUT the trim counter. Each wire is about 5 fF.
@@ -50,21 +56,21 @@ save v(vdd) v(ck) v(out) i(vbuffer) i(vdivider)
 
 * CODE 0
 * Only the settled oscillation, from 300 ns after EN, is kept.
-tran 10p 2.05u 1.9u 20p
+tran 10p 2.45u 2.3u 50p
 let buffer = -1000 * i(vbuffer)
 let divider = -1000 * i(vdivider)
-meas tran buffer_ma avg buffer from=1.9u to=2.05u
-meas tran divider_ma avg divider from=1.9u to=2.05u
+meas tran buffer_ma avg buffer from=2.3u to=2.45u
+meas tran divider_ma avg divider from=2.3u to=2.45u
 wrdata buffer_code0.dat v(vdd) v(ck) v(out)
 
 * CODE 31
 alterparam bits=1
 reset
-tran 10p 2.05u 1.9u 20p
+tran 10p 2.45u 2.3u 50p
 let buffer = -1000 * i(vbuffer)
 let divider = -1000 * i(vdivider)
-meas tran buffer_ma avg buffer from=1.9u to=2.05u
-meas tran divider_ma avg divider from=1.9u to=2.05u
+meas tran buffer_ma avg buffer from=2.3u to=2.45u
+meas tran divider_ma avg divider from=2.3u to=2.45u
 wrdata buffer_code31.dat v(vdd) v(ck) v(out)
 .endc
 .end

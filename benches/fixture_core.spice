@@ -23,6 +23,7 @@ xdc4 c4in 0 0 vdrive vdrive code4 sky130_fd_sc_hd__buf_2
 
 * CIRCUIT
 xbias vdd 0 ref pb nb lucai_bias
-xcore vdd 0 pb nb en code0 code1 code2 code3 code4 xp xn lucai_core
-xbuffer vdd 0 xp xn ck lucai_buffer
+xcore vdd 0 pb nb en tg code0 code1 code2 code3 code4 xp xn yp yn lucai_core
+xlevel vdd 0 nb en yp yn tg lucai_level
+xbuffer vdd 0 yp yn ck lucai_buffer
 xdivider vdd 0 ck vdrive div lucai_div8

@@ -2,14 +2,20 @@
 * Parameters: ten (EN rises). The deck drives c0in..c4in, the code bits ahead of their kit buffers.
 
 * SUPPLIES
-vdd vdd 0 pwl(0 0 1u {vdd})
-vdrive vdrive 0 pwl(0 0 1u {vdd})
+* A 0.2 us ramp lets the bias settle by about 1.1 us at every corner, which shortens the 40 mismatch samples.
+vdd vdd 0 pwl(0 0 0.2u {vdd})
+vdrive vdrive 0 pwl(0 0 0.2u {vdd})
 
 * REFERENCE AND ENABLE
 vrefin refin 0 pulse(0 {vdd} 3n 100p 100p 19.9n 40n)
 xdref refin 0 0 vdrive vdrive ref sky130_fd_sc_hd__buf_2
 venin enin 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 xden enin 0 0 vdrive vdrive en sky130_fd_sc_hd__buf_2
+
+* The amplitude control has its own enable driver, so that the AC runs can hold TG at its start value (EN low
+* in the control) while the pair runs (EN high in the core).
+venlin enlin 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+xdenl enlin 0 0 vdrive vdrive enlevel sky130_fd_sc_hd__buf_2
 
 * CODE BUFFERS
 xdc0 c0in 0 0 vdrive vdrive code0 sky130_fd_sc_hd__buf_2
@@ -30,12 +36,18 @@ rholdp holdp pb 1e9
 rholdn holdn nb 1e9
 
 * CIRCUIT
-xcore vdd 0 pb nb en code0 code1 code2 code3 code4 xp xn lucai_core
-xbuffer vdd 0 xp xn ck lucai_buffer
+xcore vdd 0 pb nb en tg code0 code1 code2 code3 code4 xp xn yp yn lucai_core
+xlevel vdd 0 nb enlevel yp yn tg lucai_level
+xbuffer vdd 0 yp yn ck lucai_buffer
 xdivider vdd 0 ck vdrive div lucai_div8
 
+* KICK
+vkick kick 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+rkick kick kickr 100
+xkick kickr yp sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
+
 * AC DRIVE
-* One ampere from XN to XP, silent in transient
-ip 0 xp dc 0 ac 1
-in 0 xn dc 0 ac -1
+* One ampere from YN to YP, silent in transient
+ip 0 yp dc 0 ac 1
+in 0 yn dc 0 ac -1
 

@@ -1,8 +1,8 @@
-LUCAI resonator: frequency in transient, then loss, pair conductance and noise in AC at the bias of the same run
+LUCAI resonator: frequency in transient, then loss at Y, the pair's conductance at its start value and noise in AC at the bias of the same run
 .include "../spice/lucai_core.spice"
 .include "fixture_hold.spice"
 .option num_threads=1
-.param ten=1.6u tcode=1.9u
+.param ten=1.3u tcode=1.6u
 
 * CODE
 * Code 0 until tcode, then code 31
@@ -16,18 +16,19 @@ vc4 c4in 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xp) v(xn) v(pb) v(nb) v(vdd)
-tran 10p 2.2u 1.5u 20p
-wrdata resonator.dat v(xp) v(xn)
-meas tran pbhold avg v(pb) from=1.7u to=2.2u
-meas tran nbhold avg v(nb) from=1.7u to=2.2u
-meas tran vsupply avg v(vdd) from=1.7u to=2.2u
+save v(yp) v(yn) v(pb) v(nb) v(vdd)
+tran 10p 1.9u 1.2u 50p
+wrdata resonator.dat v(yp) v(yn)
+meas tran pbhold avg v(pb) from=1.4u to=1.9u
+meas tran nbhold avg v(nb) from=1.4u to=1.9u
+meas tran vsupply avg v(vdd) from=1.4u to=1.9u
 set held_pb = $&pbhold
 set held_nb = $&nbhold
 set supply = $&vsupply
 
 * HOLD THE BIAS
-* The AC and noise runs need every vector saved.
+* The AC and noise runs need every vector saved. EN of the amplitude control stays low throughout, so TG rests
+* on NB, the tail's start value.
 delete all
 alter rlinkp = 1e9
 alter rlinkn = 1e9
@@ -37,19 +38,27 @@ alter vholdp dc = $held_pb
 alter vholdn dc = $held_nb
 alter @vdd[pwl] = [ 0 $supply 1 $supply ]
 alter @vdrive[pwl] = [ 0 $supply 1 $supply ]
+alter @venlin[pwl] = [ 0 0 1 0 ]
+alter @vkick[pwl] = [ 0 0 1 0 ]
 
-* CODE 0
-ac lin 2001 200meg 1.6g
-let zre = real(v(xp) - v(xn))
-let zim = imag(v(xp) - v(xn))
+* CODE 0, PAIR OFF THEN AT ITS START VALUE
+alter @venin[pwl] = [ 0 0 1 0 ]
+alter @vc0[pwl] = [ 0 0 1 0 ]
+alter @vc1[pwl] = [ 0 0 1 0 ]
+alter @vc2[pwl] = [ 0 0 1 0 ]
+alter @vc3[pwl] = [ 0 0 1 0 ]
+alter @vc4[pwl] = [ 0 0 1 0 ]
+ac lin 2001 100meg 1.6g
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
 wrdata ac_off0.dat zre zim
-noise v(xp,xn) ip lin 2001 200meg 1.6g
+noise v(yp,yn) ip lin 2001 100meg 1.6g
 setplot noise1
 wrdata noise0.dat onoise_spectrum
 alter @venin[pwl] = [ 0 $supply 1 $supply ]
-ac lin 2001 200meg 1.6g
-let zre = real(v(xp) - v(xn))
-let zim = imag(v(xp) - v(xn))
+ac lin 2001 100meg 1.6g
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
 wrdata ac_on0.dat zre zim
 
 * CODE 31
@@ -59,17 +68,17 @@ alter @vc1[pwl] = [ 0 $supply 1 $supply ]
 alter @vc2[pwl] = [ 0 $supply 1 $supply ]
 alter @vc3[pwl] = [ 0 $supply 1 $supply ]
 alter @vc4[pwl] = [ 0 $supply 1 $supply ]
-ac lin 2001 200meg 1.6g
-let zre = real(v(xp) - v(xn))
-let zim = imag(v(xp) - v(xn))
+ac lin 2001 100meg 1.6g
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
 wrdata ac_off31.dat zre zim
-noise v(xp,xn) ip lin 2001 200meg 1.6g
+noise v(yp,yn) ip lin 2001 100meg 1.6g
 setplot noise3
 wrdata noise31.dat onoise_spectrum
 alter @venin[pwl] = [ 0 $supply 1 $supply ]
-ac lin 2001 200meg 1.6g
-let zre = real(v(xp) - v(xn))
-let zim = imag(v(xp) - v(xn))
+ac lin 2001 100meg 1.6g
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
 wrdata ac_on31.dat zre zim
 .endc
 .end

@@ -1,4 +1,4 @@
-LUCAI Rf technique: resonator Q and inductance near 600 MHz with Rf and with Rf shorted, at one bias
+LUCAI Rf technique: resonator Q and inductance at Y with Rf and with Rf shorted, at one bias
 .include "../spice/lucai_core.spice"
 .include "fixture_hold.spice"
 .option num_threads=1
@@ -40,8 +40,8 @@ alter @vc4[dc] = $supply
 
 * WITH RF
 ac lin 3001 200meg 3.2g
-let zre = real(v(xp) - v(xn))
-let zim = imag(v(xp) - v(xn))
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
 wrdata rf.dat zre zim
 
 * RF SHORTED
@@ -51,8 +51,8 @@ alter @r.xcore.xhalfp.xrf.rhead[resistance] = 1e-3
 alter @r.xcore.xhalfn.xrf.rbody[resistance] = 1e-3
 alter @r.xcore.xhalfn.xrf.rhead[resistance] = 1e-3
 ac lin 3001 200meg 3.2g
-let zre = real(v(xp) - v(xn))
-let zim = imag(v(xp) - v(xn))
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
 wrdata norf.dat zre zim
 .endc
 .end

@@ -1,10 +1,11 @@
-"""Start-up, unit current and ripple of lucai_bias from the bias bench's two supply ramps."""
+"""Start-up, unit current and ripple of lucai_bias from the bias bench's four power-up cases."""
 
 import numpy as np
 
-from .measure import MeasureError, read_wrdata, run_file, window
+from .measure import MeasureError, crossings, read_wrdata, run_file, window
 
-RUNS = ("bias_fast.dat", "bias_slow.dat")
+CASES = (("fast", "bias_fast.dat"), ("slow", "bias_slow.dat"), ("dc", "bias_dc.dat"), ("late", "bias_late.dat"))
+COLUMNS = {"time", "v(vdd)", "v(ref)", "i(vunit)", "i(vpunit)", "v(nb)", "v(pb)", "i(vbias)"}
 BAND = 0.05
 FINAL_SPAN = 1e-6
 LEAST_TAIL = 3e-6
@@ -24,6 +25,15 @@ def ramp_end(t, vdd):
     if top <= 0:
         raise MeasureError("the supply never rises")
     return float(t[np.nonzero(vdd >= (1 - 1e-4) * top)[0][0]])
+
+
+def first_edge(t, ref, vdd):
+    """First rising crossing of REF through half the final supply."""
+    t, ref = window(t, ref)
+    edges = crossings(t, ref, 0.5 * float(np.asarray(vdd, float)[-1]))
+    if edges.size == 0:
+        raise MeasureError("REF never rises")
+    return float(edges[0])
 
 
 def settle_time(t, current, start):
@@ -61,25 +71,43 @@ def ripple(t, signals, span=FINAL_SPAN):
     return max(float(np.ptp(np.asarray(v, float)[keep])) for v in signals)
 
 
-def run_figures(data):
+def spread_pct(values):
+    """Largest difference among values as a percentage of their mean."""
+    values = np.asarray(values, float)
+    return 100.0 * float(np.ptp(values) / np.mean(values))
+
+
+def case_figures(data):
+    """Settling time, final currents and ripple of one case, in SI units."""
     t = data["time"]
-    start = ramp_end(t, data["v(vdd)"])
+    start = max(ramp_end(t, data["v(vdd)"]), first_edge(t, data["v(ref)"], data["v(vdd)"]))
     last = t[-1] - FINAL_SPAN
-    return [
-        ("settle_us", 1e6 * settle_time(t, data["i(vunit)"], start)),
-        ("i_unit_ua", 1e6 * time_mean(t, data["i(vunit)"], last)),
-        ("i_pb_ua", 1e6 * time_mean(t, data["i(vpunit)"], last)),
-        ("idd_ua", 1e6 * time_mean(t, data["i(vbias)"], last)),
-        ("ripple_mv", 1e3 * ripple(t, [data["v(nb)"], data["v(pb)"]])),
-    ]
+    return {
+        "settle": settle_time(t, data["i(vunit)"], start),
+        "unit": time_mean(t, data["i(vunit)"], last),
+        "pb": time_mean(t, data["i(vpunit)"], last),
+        "idd": time_mean(t, data["i(vbias)"], last),
+        "ripple": ripple(t, [data["v(nb)"], data["v(pb)"]]),
+    }
+
+
+def load(name):
+    data = read_wrdata(run_file(name))
+    missing = COLUMNS - set(data)
+    if missing:
+        raise MeasureError(f"{name} lacks {' '.join(sorted(missing))}")
+    return data
 
 
 def figures():
-    results = []
-    for name in RUNS:
-        data = read_wrdata(run_file(name))
-        missing = {"time", "v(vdd)", "i(vunit)", "i(vpunit)", "v(nb)", "v(pb)", "i(vbias)"} - set(data)
-        if missing:
-            raise MeasureError(f"{name} lacks {' '.join(sorted(missing))}")
-        results += run_figures(data)
+    cases = {case: case_figures(load(name)) for case, name in CASES}
+    results = [(f"settle_{case}_us", 1e6 * cases[case]["settle"]) for case, _ in CASES]
+    results += [
+        ("settle_us", 1e6 * max(case["settle"] for case in cases.values())),
+        ("i_unit_ua", 1e6 * cases["fast"]["unit"]),
+        ("i_unit_spread_pct", spread_pct([case["unit"] for case in cases.values()])),
+        ("i_pb_ua", 1e6 * cases["fast"]["pb"]),
+        ("idd_ua", 1e6 * max(case["idd"] for case in cases.values())),
+        ("ripple_mv", 1e3 * max(case["ripple"] for case in cases.values())),
+    ]
     return results

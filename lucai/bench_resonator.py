@@ -1,4 +1,4 @@
-"""Resonator figures: transient frequency and amplitude, AC loss, pair conductance, Q and a Leeson estimate."""
+"""Resonator figures at Y: transient frequency and amplitude, AC loss, the pair's margin, Q and a Leeson estimate."""
 
 import math
 import os
@@ -11,7 +11,7 @@ from .measure import MeasureError
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0  # drain noise factor taken for the short-channel pair
 OFFSET_HZ = 1e6
-WINDOWS = {0: (1.75e-6, 1.9e-6), 31: (2.05e-6, 2.2e-6)}
+WINDOWS = {0: (1.45e-6, 1.6e-6), 31: (1.75e-6, 1.9e-6)}
 
 
 def zero_phase(frequency, real, imag):
@@ -29,6 +29,15 @@ def zero_phase(frequency, real, imag):
     return f0, r0, abs(f0 / 2 * slope)
 
 
+def conductance_at(frequency, real, imag, f0):
+    """Real part of the admittance of a differential impedance at f0."""
+    f = np.asarray(frequency, float)
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasureError(f"{f0:.4g} Hz lies outside the sweep")
+    z = np.interp(f0, f, real) + 1j * np.interp(f0, f, imag)
+    return float((1 / z).real)
+
+
 def read_impedance(name):
     data = measure.read_wrdata(measure.run_file(name))
     return data["frequency"], data["zre"], data["zim"]
@@ -36,7 +45,7 @@ def read_impedance(name):
 
 def transient(code):
     data = measure.read_wrdata(measure.run_file("resonator.dat"))
-    t, v = data["time"], data["v(xp)"] - data["v(xn)"]
+    t, v = data["time"], data["v(yp)"] - data["v(yn)"]
     start, stop = WINDOWS[code]
     f = measure.frequency(t, v, start, stop, level=0.0)
     _, peaks = measure.cycle_amplitudes(t, v, start, stop)
@@ -55,12 +64,14 @@ def figures():
     found = []
     for code in (0, 31):
         f_run, amplitude = transient(code)
-        f_off, r_off, q = zero_phase(*read_impedance(f"ac_off{code}.dat"))
+        off = read_impedance(f"ac_off{code}.dat")
+        f_off, r_off, q = zero_phase(*off)
         f_on, r_on, _ = zero_phase(*read_impedance(f"ac_on{code}.dat"))
-        if r_off <= 0:
+        # Loss and gain are both taken per node at the pair-on zero phase, where the oscillation starts.
+        loss = 2 * conductance_at(*off, f_on)
+        if loss <= 0 or r_off <= 0:
             raise MeasureError(f"the resonator alone has a negative loss at code {code}")
-        loss, net = 2 / r_off, 2 / r_on
-        pair = loss - net
+        pair = loss - 2 / r_on
         noise = noise_density(f"noise{code}.dat", f_off) / r_off ** 2 + 2 * BOLTZMANN * kelvin * GAMMA * pair
         found += [
             (f"f_code{code}_mhz", f_run / 1e6), (f"fac_code{code}_mhz", f_on / 1e6), (f"fres_code{code}_mhz", f_off / 1e6),

@@ -1,19 +1,21 @@
-"""Common-mode decay after a kick on the running core, at codes 0 and 31."""
+"""Common-mode decay after a kick and amplitude-loop settling after a step of its set level, at codes 0 and 31."""
 
 import numpy as np
 
 from . import measure
 from .measure import MeasureError
 
-KICK_S = 2.0e-6
+KICK_S = 2.4e-6
 SPAN_S = 50e-9
+STEP_S = 2.5e-6
+FINAL_CYCLES = 40
 
 
-def common_mode(t, xp, xn, period):
+def common_mode(t, yp, yn, period):
     """The mean of both nodes, averaged over one oscillation period so that the carrier's own common mode drops out."""
     step = period / 40
     grid = np.arange(t[0], t[-1], step)
-    mean = np.interp(grid, t, 0.5 * (np.asarray(xp) + np.asarray(xn)))
+    mean = np.interp(grid, t, 0.5 * (np.asarray(yp) + np.asarray(yn)))
     width = 40
     if grid.size <= width:
         raise MeasureError("the record is shorter than one period")
@@ -21,13 +23,44 @@ def common_mode(t, xp, xn, period):
     return grid[width // 2: width // 2 + smooth.size], smooth
 
 
-def decay(path, kick=KICK_S, span=SPAN_S):
-    data = measure.read_wrdata(path)
-    t, xp, xn = data["time"], data["v(xp)"], data["v(xn)"]
-    period = 1.0 / measure.frequency(t, xp - xn, kick - 100e-9, kick, level=0.0)
-    grid, cm = common_mode(t, xp, xn, period)
+def decay(t, yp, yn, kick=KICK_S, span=SPAN_S):
+    period = 1.0 / measure.frequency(t, yp - yn, kick - 100e-9, kick, level=0.0)
+    grid, cm = common_mode(t, yp, yn, period)
     return measure.decay_db(grid, cm, kick, span)
 
 
+def settle_after_step(t, v, step, band=0.05, final_cycles=FINAL_CYCLES):
+    """(settling time after step, size of the step as a share) of the amplitude of v.
+
+    The final amplitude is the mean of the last peaks; the level before is the mean of the peaks in the 50 ns
+    ahead of the step. The settling time ends at the last peak outside band of the final amplitude.
+    """
+    times, peaks = measure.cycle_amplitudes(t, v)
+    before = peaks[(times > step - 50e-9) & (times < step)]
+    after = times > step
+    if before.size < 10 or after.sum() < 2 * final_cycles:
+        raise MeasureError("too few peaks around the step")
+    final = float(np.mean(peaks[after][-final_cycles:]))
+    earlier = float(np.mean(peaks[after][-2 * final_cycles:-final_cycles]))
+    if abs(earlier / final - 1.0) > band / 2:
+        raise MeasureError(f"the amplitude is still moving at the end of the record ({earlier:.3g} V, then {final:.3g} V)")
+    outside = np.nonzero(np.abs(peaks[after] / final - 1.0) > band)[0]
+    if outside.size and outside[-1] >= after.sum() - final_cycles:
+        raise MeasureError("the amplitude has not settled by the end of the record")
+    settle = float(times[after][outside[-1]] - step) if outside.size else 0.0
+    return settle, final / float(np.mean(before)) - 1.0
+
+
 def figures():
-    return [("cm_decay_db", decay(measure.run_file(f"kick{code}.dat"))) for code in (0, 31)]
+    found = []
+    settle_worst = None
+    for code in (0, 31):
+        data = measure.read_wrdata(measure.run_file(f"kick{code}.dat"))
+        t, yp, yn = data["time"], data["v(yp)"], data["v(yn)"]
+        settle, share = settle_after_step(t, yp - yn, STEP_S)
+        found += [(f"cm_decay_code{code}_db", decay(t, yp, yn)), (f"level_settle_code{code}_ns", settle * 1e9),
+                  (f"level_step_code{code}_pct", share * 100)]
+        settle_worst = settle if settle_worst is None else max(settle_worst, settle)
+    found.append(("cm_decay_db", min(value for name, value in found if name.startswith("cm_decay_code"))))
+    found.append(("level_settle_ns", settle_worst * 1e9))
+    return found

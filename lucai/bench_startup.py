@@ -2,13 +2,13 @@
 
 from . import measure
 
-ENABLE_S = 1.6e-6
+ENABLE_S = 2.0e-6
 
 
 def start(path, enable=ENABLE_S):
     """(t90 in ns, amplitude per side in mV) of one run."""
     data = measure.read_wrdata(path)
-    rise, final = measure.rise_time(data["time"], data["v(xp)"] - data["v(xn)"], enable)
+    rise, final = measure.rise_time(data["time"], data["v(yp)"] - data["v(yn)"], enable)
     return rise * 1e9, final / 2 * 1e3
 
 

@@ -11,7 +11,7 @@ def record(path, tau, amplitude=0.1, enable=bench_startup.ENABLE_S):
     t = np.arange(enable - 50e-9, enable + 350e-9, 10e-12)
     grow = np.where(t < enable, 1e-5, amplitude * (1 - np.exp(-(t - enable) / tau)) + 1e-5)
     v = grow * np.sin(2 * math.pi * 600e6 * t)
-    path.write_text(" time v(xp) v(xn)\n" + "\n".join(f"{a:.6e} {0.6 + b / 2:.6e} {0.6 - b / 2:.6e}" for a, b in zip(t, v)) + "\n")
+    path.write_text(" time v(yp) v(yn)\n" + "\n".join(f"{a:.6e} {0.6 + b / 2:.6e} {0.6 - b / 2:.6e}" for a, b in zip(t, v)) + "\n")
     return path
 
 
@@ -29,6 +29,6 @@ def test_slow_start_reads_slow(tmp_path):
 
 def test_garbled_record_fails(tmp_path):
     path = tmp_path / "c.dat"
-    path.write_text(" time v(xp) v(xn)\n 1 2\n")
+    path.write_text(" time v(yp) v(yn)\n 1 2\n")
     with pytest.raises(MeasureError):
         bench_startup.start(path)

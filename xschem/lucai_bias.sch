@@ -51,11 +51,11 @@ C {lab_pin.sym} 620 170 0 1 {name=l25 lab=PLATE_B}
 C {lab_pin.sym} 580 200 0 0 {name=l26 lab=PHI1}
 C {lab_pin.sym} 620 230 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C1 model=cap_mim_m3_1 W=1.85 L=1.85 MF=82 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l29 lab=PLATE_A}
 C {lab_pin.sym} 0 430 0 1 {name=l30 lab=VSS}
-T {0.66 pF, sets I_U} -40 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C2 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+T {82 common units, 0.66 pF at tt, sets I_U} -40 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C2 model=cap_mim_m3_1 W=1.85 L=1.85 MF=82 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 1 {name=l31 lab=PLATE_B}
 C {lab_pin.sym} 200 430 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 400 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
@@ -118,42 +118,30 @@ C {lab_pin.sym} 1520 -300 0 1 {name=l70 lab=VDD}
 T {1.6 pF dominant pole} 1460 -255 0 0 0.2 0.2 {}
 T {PCORE must stay the dominant pole. With C3 slower than PCORE the loop rings for microseconds.} 1020 20 0 0 0.2 0.2 {}
 T {START-UP} 1020 160 0 0 0.35 0.35 {}
-T {START powers up high through C6 and holds itself through M7. Once NCORE rises, M6 flips the latch and nothing is left conducting.} 1020 195 0 0 0.2 0.2 {}
+T {M7 pulls START up with a trickle. While the loop carries less than that, M5 feeds current from the PCORE diode into NCORE. Once the loop runs, M6 pulls START to VSS and M5 is off. With REF stopped, the loop is held at about the trickle.} 1020 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l71 lab=PCORE}
 C {lab_pin.sym} 1080 300 0 0 {name=l72 lab=START}
-C {lab_pin.sym} 1120 330 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 1120 330 0 1 {name=l73 lab=NCORE}
 C {lab_pin.sym} 1120 300 0 1 {name=l74 lab=VSS}
-T {pulls PCORE low} 1060 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {feeds NCORE from PCORE} 1060 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=M6 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l75 lab=START}
 C {lab_pin.sym} 1280 300 0 0 {name=l76 lab=NCORE}
 C {lab_pin.sym} 1320 330 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1320 300 0 1 {name=l78 lab=VSS}
-T {senses loop current} 1260 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=M7 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M1, senses the loop} 1260 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M7 L=20 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1480 300 0 0 {name=l80 lab=START_N}
+C {lab_pin.sym} 1480 300 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 1520 330 0 1 {name=l81 lab=START}
 C {lab_pin.sym} 1520 300 0 1 {name=l82 lab=VDD}
-T {weak hold} 1460 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 300 0 0 {name=M8 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1720 270 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1680 300 0 0 {name=l84 lab=START}
-C {lab_pin.sym} 1720 330 0 1 {name=l85 lab=START_N}
-C {lab_pin.sym} 1720 300 0 1 {name=l86 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=M9 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 470 0 1 {name=l87 lab=START_N}
-C {lab_pin.sym} 1680 500 0 0 {name=l88 lab=START}
-C {lab_pin.sym} 1720 530 0 1 {name=l89 lab=VSS}
-C {lab_pin.sym} 1720 500 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 0 0 {name=C6 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 270 0 1 {name=l91 lab=START}
-C {lab_pin.sym} 1900 330 0 1 {name=l92 lab=VDD}
-T {power-up state} 1860 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 500 0 0 {name=C7 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1900 470 0 1 {name=l93 lab=START_N}
-C {lab_pin.sym} 1900 530 0 1 {name=l94 lab=VSS}
+T {0.4 to 1.1 uA trickle, W=0.6 because the W=0.42 L=20 bin has a negative Pclm at ss} 1460 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 300 0 0 {name=C6 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 270 0 1 {name=l91 lab=START}
+C {lab_pin.sym} 1700 330 0 1 {name=l92 lab=VDD}
+T {lifts START with a fast supply ramp} 1660 345 0 0 0.2 0.2 {}
+T {82 units, same as C1} 160 445 0 0 0.2 0.2 {}
 T {RIPPLE FILTER AND OUTPUTS} 2220 -440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 2300 -300 0 0 {name=R1 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -330 0 1 {name=l95 lab=PCORE}
@@ -177,13 +165,13 @@ C {lab_pin.sym} 2920 -330 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 2880 -300 0 0 {name=l107 lab=PFILT}
 C {lab_pin.sym} 2920 -270 0 1 {name=l108 lab=NB}
 C {lab_pin.sym} 2920 -300 0 1 {name=l109 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=M12 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -100 0 0 {name=M12 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -130 0 1 {name=l110 lab=NB}
 C {lab_pin.sym} 2680 -100 0 0 {name=l111 lab=NB}
 C {lab_pin.sym} 2720 -70 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 2720 -100 0 1 {name=l113 lab=VSS}
-T {NB unit diode} 2660 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=M13 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NB unit diode, W/L of 8 keeps the core's sinks out of triode at ss, 105 C} 2660 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=M13 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -130 0 1 {name=l114 lab=PB}
 C {lab_pin.sym} 2880 -100 0 0 {name=l115 lab=NB}
 C {lab_pin.sym} 2920 -70 0 1 {name=l116 lab=VSS}
@@ -195,7 +183,4 @@ C {lab_pin.sym} 3120 -270 0 1 {name=l120 lab=PB}
 C {lab_pin.sym} 3120 -300 0 1 {name=l121 lab=VDD}
 T {PB unit diode} 3060 -255 0 0 0.2 0.2 {}
 T {mirror of M3, 5 uA} 1330 -260 0 0 0.2 0.2 {}
-T {latch inverter} 1730 340 0 0 0.2 0.2 {}
-T {latch inverter} 1730 540 0 0 0.2 0.2 {}
-T {holds START_N low at power-up} 1930 540 0 0 0.2 0.2 {}
 T {one unit into the PB diode} 2930 -60 0 0 0.2 0.2 {}

@@ -6,22 +6,23 @@ S {}
 E {}
 C {iopin.sym} -760 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -760 -540 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -760 -520 0 0 {name=p3 lab=XP}
-C {ipin.sym} -760 -500 0 0 {name=p4 lab=XN}
+C {ipin.sym} -760 -520 0 0 {name=p3 lab=YP}
+C {ipin.sym} -760 -500 0 0 {name=p4 lab=YN}
 C {opin.sym} -760 -480 0 0 {name=p5 lab=CK}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -400 0 0 {name=C3 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} -700 -430 0 0 {name=l1 lab=XP}
+C {lab_pin.sym} -700 -430 0 0 {name=l1 lab=YP}
 C {lab_pin.sym} -700 -370 0 0 {name=l2 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -540 -400 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} -540 -430 0 0 {name=l3 lab=XP}
+C {lab_pin.sym} -540 -430 0 0 {name=l3 lab=YP}
 C {lab_pin.sym} -540 -370 0 0 {name=l4 lab=GATE_P}
-C {sky130_fd_pr/res_high_po.sym} -380 -400 0 0 {name=R1 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -380 -400 0 0 {name=R1 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -430 0 0 {name=l5 lab=STAGE1_P}
 C {lab_pin.sym} -380 -370 0 0 {name=l6 lab=GATE_P}
 C {lab_pin.sym} -400 -400 0 0 {name=l7 lab=VSS}
-T {input wire load} -740 -340 0 0 0.2 0.2 {}
-T {AC coupling} -580 -340 0 0 0.2 0.2 {}
-T {self-bias, about 80k} -440 -340 0 0 0.2 0.2 {}
+T {wire from the core} -740 -340 0 0 0.2 0.2 {}
+T {Each of YP and YN sees 9 to 13 fF in parallel with 31 to 52k at 480 to 900 MHz, over the corners.} -760 -900 0 0 0.2 0.2 {}
+T {AC coupling, over 10x the gate} -580 -320 0 0 0.2 0.2 {}
+T {self-bias, 160k to load Y lightly} -440 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -500 0 0 {name=MP1 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 -530 0 1 {name=l8 lab=VDD}
 C {lab_pin.sym} -320 -500 0 0 {name=l9 lab=GATE_P}
@@ -73,14 +74,14 @@ C {lab_pin.sym} 460 -300 0 0 {name=l42 lab=STAGE3_P}
 C {lab_pin.sym} 500 -300 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 500 -270 0 1 {name=l44 lab=VSS}
 T {drives divider clock} 420 -230 0 0 0.2 0.2 {}
-T {XP CHAIN} -300 -820 0 0 0.4 0.4 {}
+T {YP CHAIN} -300 -820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 100 0 0 {name=C4 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {lab_pin.sym} -700 70 0 0 {name=l45 lab=XN}
+C {lab_pin.sym} -700 70 0 0 {name=l45 lab=YN}
 C {lab_pin.sym} -700 130 0 0 {name=l46 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -540 100 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} -540 70 0 0 {name=l47 lab=XN}
+C {lab_pin.sym} -540 70 0 0 {name=l47 lab=YN}
 C {lab_pin.sym} -540 130 0 0 {name=l48 lab=GATE_N}
-C {sky130_fd_pr/res_high_po.sym} -380 100 0 0 {name=R2 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -380 100 0 0 {name=R2 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -380 70 0 0 {name=l49 lab=STAGE1_N}
 C {lab_pin.sym} -380 130 0 0 {name=l50 lab=GATE_N}
 C {lab_pin.sym} -400 100 0 0 {name=l51 lab=VSS}
@@ -133,7 +134,7 @@ C {lab_pin.sym} 460 200 0 0 {name=l86 lab=STAGE3_N}
 C {lab_pin.sym} 500 200 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 500 230 0 1 {name=l88 lab=VSS}
 T {CK_N left open} 420 270 0 0 0.2 0.2 {}
-T {XN CHAIN, SAME LOAD AS XP} -300 -120 0 0 0.4 0.4 {}
+T {YN CHAIN, SAME LOAD AS YP} -300 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -500 0 0 {name=MP9 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 840 -530 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 800 -500 0 0 {name=l90 lab=STAGE3_N}
@@ -155,10 +156,12 @@ C {lab_pin.sym} 800 200 0 0 {name=l102 lab=STAGE3_P}
 C {lab_pin.sym} 840 200 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 840 230 0 1 {name=l104 lab=VSS}
 T {WEAK LATCH} 780 -620 0 0 0.4 0.4 {}
-T {The weak latch makes both chains switch when XP and XN cross,} 760 340 0 0 0.2 0.2 {}
+T {The weak latch makes both chains switch when YP and YN cross,} 760 340 0 0 0.2 0.2 {}
 T {so rise and fall mismatch of a chain no longer sets the duty cycle.} 760 365 0 0 0.2 0.2 {}
 T {It is sized near half the drive of MN3 and MP3.} 760 390 0 0 0.2 0.2 {}
 T {Stage 2 is biased at its own trip point, because a trip offset from stage 1} 760 430 0 0 0.2 0.2 {}
 T {moved the duty cycle by up to 5% under mismatch at ss, -40 C. The latch sits} 760 455 0 0 0.2 0.2 {}
 T {after stage 3 because on stage 2 it made a relaxation oscillator with R3 and R4.} 760 480 0 0 0.2 0.2 {}
+T {At 30 mV a side, stage 2 swings only about 0.5 V peak at ss, -40 C and 900 MHz,} 760 520 0 0 0.2 0.2 {}
+T {so 10 mV of trip offset in MN3 and MP3 moves the duty cycle by 0.6%.} 760 545 0 0 0.2 0.2 {}
 T {stage 2, sized as stage 1} -10 -460 0 0 0.2 0.2 {}

@@ -4,4 +4,4 @@ The first zero-current latch sensed the loop with a pfet mirror of PCORE pulling
 
 While every device was still below threshold, RUN followed VDD through its junction and overlap capacitance, so the latch came up in its running state and the start device was never turned on.
 
-The latch now holds the start node itself. START is tied to VDD by C6 and START_N to VSS by C7, so the supply ramp sets START high. The hold device M7 is LVT, so the latch holds from about 0.6 V, and M6 on NCORE resets it once the loop carries current.
+The next latch held the start node itself. START was tied to VDD by C6 and START_N to VSS by C7, so the supply ramp set START high, and M6 on NCORE reset it once the loop carried current. That latch needed a supply ramp, and it was replaced by the level-sensitive start-up described in "Bias stays off from a settled supply".
