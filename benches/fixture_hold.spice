@@ -35,6 +35,10 @@ vholdn holdn 0 dc 0
 rholdp holdp pb 1e9
 rholdn holdn nb 1e9
 
+* TG can be held at the value that the amplitude control settled to in the same run.
+vholdtg holdtg 0 dc 0
+rholdtg holdtg tg 1e9
+
 * CIRCUIT
 xcore vdd 0 pb nb en tg code0 code1 code2 code3 code4 xp xn yp yn lucai_core
 xlevel vdd 0 nb enlevel yp yn tg lucai_level

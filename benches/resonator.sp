@@ -16,7 +16,7 @@ vc4 c4in 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(yp) v(yn) v(pb) v(nb) v(vdd)
+save v(yp) v(yn) v(pb) v(nb) v(vdd) v(tg)
 tran 10p 1.9u 1.2u 50p
 wrdata resonator.dat v(yp) v(yn)
 meas tran pbhold avg v(pb) from=1.4u to=1.9u
@@ -25,6 +25,10 @@ meas tran vsupply avg v(vdd) from=1.4u to=1.9u
 set held_pb = $&pbhold
 set held_nb = $&nbhold
 set supply = $&vsupply
+meas tran tgrun0 avg v(tg) from=1.45u to=1.6u
+meas tran tgrun31 avg v(tg) from=1.75u to=1.9u
+set held_tg0 = $&tgrun0
+set held_tg31 = $&tgrun31
 
 * HOLD THE BIAS
 * The AC and noise runs need every vector saved. EN of the amplitude control stays low throughout, so TG rests
@@ -53,13 +57,22 @@ let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata ac_off0.dat zre zim
 noise v(yp,yn) ip lin 2001 100meg 1.6g
-setplot noise1
+setplot previous
 wrdata noise0.dat onoise_spectrum
 alter @venin[pwl] = [ 0 $supply 1 $supply ]
 ac lin 2001 100meg 1.6g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata ac_on0.dat zre zim
+
+* CODE 0, PAIR AT THE TAIL OF THE RUN
+alter vholdtg dc = $held_tg0
+alter rholdtg = 1
+ac lin 2001 100meg 1.6g
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
+wrdata ac_run0.dat zre zim
+alter rholdtg = 1e9
 
 * CODE 31
 alter @venin[pwl] = [ 0 0 1 0 ]
@@ -73,12 +86,20 @@ let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata ac_off31.dat zre zim
 noise v(yp,yn) ip lin 2001 100meg 1.6g
-setplot noise3
+setplot previous
 wrdata noise31.dat onoise_spectrum
 alter @venin[pwl] = [ 0 $supply 1 $supply ]
 ac lin 2001 100meg 1.6g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata ac_on31.dat zre zim
+
+* CODE 31, PAIR AT THE TAIL OF THE RUN
+alter vholdtg dc = $held_tg31
+alter rholdtg = 1
+ac lin 2001 100meg 1.6g
+let zre = real(v(yp) - v(yn))
+let zim = imag(v(yp) - v(yn))
+wrdata ac_run31.dat zre zim
 .endc
 .end

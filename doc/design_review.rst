@@ -5,6 +5,8 @@ The plan was read by reviewers who had no part in it, with only the specificatio
 They worked concrete cases by arithmetic, without simulation, and the plan was changed for every finding.
 A second reading of the plan added five cases (R1 to R5).
 The last column names the bench or run that covers each case and what it showed so far.
+The first cut on transistors was then reread and rerun, and three exploratory studies tried the fixes (cases 9 to 16).
+The plan's second revision took them all, and the circuit was redesigned to it.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +98,52 @@ The last column names the bench or run that covers each case and what it showed 
      - high
      - lucai_half has a port PT for the gate of M3, driven by lucai_pair from a pfet mirror of its EN-switched tail.
      - rfq and margin benches, with EN low through PT
+   * - 9
+     - The stack of the pair's V_GS, its tail, V_GS2 and M4 does not fit in 1.6 V, so nothing oscillated at ss_hot,
+       ss_cold, or tt and ff at 1.6 V.
+     - high
+     - The pair sits on Y, where its tail has room. M6 and RLS push a current through Rf so that X sits below G,
+       M2 is wider and the NB diode has a W/L of 8.
+     - startup bench: every corner starts within 12 ns; headroom of M4 at ss_cold 0.14 V and of M5 at ss_hot
+       0.15 V, both with the regulated swing
+   * - 10
+     - The MIM corner moves a 1.85 um unit more than an 18 um plate, so the switched-MIM bias left -5% and +10% of
+       f uncancelled and the slow-to-fast spread was 1.40.
+     - high
+     - Both plates of the switched resistor, the banks and the fixed MIMs on X and Y are arrays of the 1.85 um unit.
+     - tune bench: code 0 at 700 MHz (ss_hot) to 824 MHz (ff_cold), a spread of 1.18
+   * - 11
+     - The transient ran 5% below the AC resonance at tt and 9% at ss_hot, where the swing reached 159 mV a side.
+     - high
+     - lucai_level holds the swing near 40 to 60 mV a side at Y, starting from 24 tail units with TG preset on NB.
+     - margin bench, rows ac_agree_code0 and ac_agree_code31 (transient against the pair-on zero phase at the
+       settled tail, within 2%)
+   * - 12
+     - With the pair on Y the resonance at X is far from the running frequency, so a margin or a model taken at X
+       is wrong.
+     - high
+     - Loss, pair conductance and the model's port are all taken at Y, at the pair-on zero phase.
+     - margin bench: gm ratio 2.5 at code 0 and 1.85 at code 31 at ss_hot without mismatch
+   * - 13
+     - The same bank is a smaller share of C_Y than of C_X, so the largest step reached 3.1%.
+     - medium
+     - Measured here the other way round: with Rf the inductance follows C_X only weakly, so the X banks carry two
+       units a bit and X has 36 fixed units, which makes f follow close to 1/C.
+     - tune bench: largest step 2.75% at ss_hot and 2.31% at ff_cold
+   * - 14
+     - The bias starts only from a supply ramp; with a settled supply or a late REF the loop stays dead.
+     - high
+     - A level-sensitive start-up feeds NCORE from the PCORE diode while the loop carries less than a trickle.
+     - bias bench: four cases at four corners, worst 1.03 us (ss_hot)
+   * - 15
+     - A symmetric core starts from numerical imbalance, so start-up time followed the time step.
+     - medium
+     - Every bench kicks YP through one MIM unit from an edge with EN, and lucai itself carries that kick.
+     - startup bench
+   * - 16
+     - CI took 45 minutes on 8 cores, and the plan's table left out the trim transient, the tune segments and the
+       faults.
+     - medium
+     - reltol 1e-3 with a 50 ps step, the trim search in one transient, a shorter supply ramp for the margin
+       samples.
+     - CPU minutes per bench in the README; the speed note

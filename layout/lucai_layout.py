@@ -20,6 +20,11 @@ MIM_PITCH_X = 3.45              # keeps 1.34 between a plate and foreign met3 (c
 MIM_PITCH_Y = 3.70
 MIM_STRAP = 0.3                 # met4 between top plates, narrow because it couples to the plates below
 
+# RES_HIGH_PO (um)
+RES_CONTACT = 2.16              # poly contact length at each end of a res_high_po, as the kit draws it
+RES_WIDTH = 0.35
+RES_PITCH = 0.83                # two side by side, as the kit's generator spaces them
+
 # BANKS
 # X carries twice the units per bit of Y. A switch has a finger for every two
 # units, 0.6 um of width a unit.
@@ -35,30 +40,36 @@ BUS_WIDTH = 0.3
 HALF_DEVICES = (
     ("M2", "nfetlvt", 4, 16, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
     ("M1", "nfetlvt", 5, 10, 0.15, "Y", "G", "VSS", "VSS"),
-    ("M5", "nfet", 14, 112, 1, "X", "NB", "VSS", "VSS"),
+    ("M5", "nfet", 18, 144, 1, "X", "NB", "VSS", "VSS"),
     ("M3", "pfet", 1, 4, 1, "X", "PB", "VDD", "VDD"),
-    ("M6", "pfet", 1, 5.4, 1, "G", "PB", "VDD", "VDD"),
+    ("M6", "pfet", 1, 3.2, 1, "G", "PB", "VDD", "VDD"),
     ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),
     ("M7", "pfet", 12, 24, 0.5, "Y", "PT", "VDD", "VDD"),
 )
 HALF_TRACKS = ("VSS", "X", "G", "Y", "VDD", "PB", "NB", "PT")
 HALF_PORTS = ("VDD", "VSS", "PB", "NB", "PT", "X", "Y")
-HALF_RF = ("G", "X", 20.0)       # ends and length; its dummy lies between it and the row
 HALF_RF_Y = -5.0                 # dummy Rf; keeps the two halves' deep n-wells 6.3 um apart
-HALF_MIMS = (("X", 11, 3), ("Y", 3, 3))   # unit arrays: top net, columns, rows
+# res_high_po under the row: left end, right end, length, x, y, riser inset from each end.
+# RF lies at the edge that faces the other half's RF, its dummy between it and RLS.
+HALF_RESISTORS = (
+    ("G", "X", 17.0, 1.0, HALF_RF_Y - RES_PITCH, 0.5),           # RF
+    ("VSS", "VSS", 17.0, 1.0, HALF_RF_Y, 1.6),                   # dummy of RF
+    ("G", "VDD", 68.0, 3.0, HALF_RF_Y + RES_PITCH, 0.5),         # RLS
+)
+HALF_MIMS = (("X", 12, 3), ("Y", 5, 2))   # unit arrays: top net, columns, rows
 
 # CROSS-COUPLED PAIR, left to right (lucai_pair)
-# MA and MB alternate in two-finger units, ABBA, with a shorted unit at each end.
-PAIR_A = ("MA", "nfetlvt", 2, 8, 0.15, "YP", "YN", "S", "VSS")
-PAIR_B = ("MB", "nfetlvt", 2, 8, 0.15, "YN", "YP", "S", "VSS")
-PAIR_DUMMY = ("MD", "nfetlvt", 2, 8, 0.15, "S", "S", "S", "VSS")
+# MA and MB alternate finger by finger, ABBA, with a shorted finger at each end.
+PAIR_A = ("MA", "nfetlvt", 1, 4, 0.15, "YP", "YN", "S", "VSS")
+PAIR_B = ("MB", "nfetlvt", 1, 4, 0.15, "YN", "YP", "S", "VSS")
+PAIR_DUMMY = ("MD", "nfetlvt", 1, 4, 0.15, "S", "S", "S", "VSS")
 PAIR_DEVICES = (
     ("MP", "pfet", 1, 2, 0.5, "PT", "PT", "VDD", "VDD"),
     ("MRS", "nfet", 1, 1, 0.15, "PT", "EN", "TR", "VSS"),
     ("MR", "nfet", 1, 4, 0.5, "TR", "TG", "VSS", "VSS"),    # one tail finger
     ("MT", "nfet", 24, 96, 0.5, "T", "TG", "VSS", "VSS"),
     ("MS", "nfet", 4, 8, 0.15, "S", "EN", "T", "VSS"),
-    PAIR_DUMMY, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_A, PAIR_B, PAIR_B, PAIR_A, PAIR_DUMMY,
+    PAIR_DUMMY, *([PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 3), PAIR_A, PAIR_B, PAIR_DUMMY,
 )
 PAIR_TRACKS = ("S", "YP", "VSS", "YN", "T", "TR", "PT", "TG", "EN", "VDD")  # VSS between YP and YN
 PAIR_PORTS = ("YP", "YN", "VSS", "VDD", "TG", "EN", "PT")
@@ -89,11 +100,6 @@ NWELL_MARGIN = 0.25
 RING_INSIDE = 1.03              # nwell ring overlap of the deep n-well (nwell.6)
 RING_OUTSIDE = 0.4              # nwell ring beyond the deep n-well (nwell.5)
 HOLE_MARGIN = 0.5
-
-# RES_HIGH_PO (um)
-RES_CONTACT = 2.16              # poly contact length at each end of a res_high_po, as the kit draws it
-RES_WIDTH = 0.35
-RES_PITCH = 0.83                # two side by side, as the kit's generator spaces them
 
 
 def units(value):
@@ -422,7 +428,7 @@ class Row:
         self.x = 0.0
         self.risers = []            # (x1, x2, y_bottom, net)
         self.well_start = None
-        self.last_kind = None
+        self.last_kind, self.last_y0 = None, None
         self.taps = []              # (x, net) of met3 drops onto a track
 
     def track_y(self, net):
@@ -463,16 +469,21 @@ class Row:
 
     def device(self, kind, fingers, width, length, drain, gate, source, body, isolated=False):
         cell = self.cell
+        joined = self.last_kind is not None and self.last_kind[0] == kind[0] == "p"
+        before = self.x
         if isolated:
             self.open_well()
         elif self.last_kind is not None and self.last_kind[0] != kind[0]:
             # implants of unlike taps and diffusions leave slivers (nsdm.2) when closer
             self.x += 0.8
-        self.last_kind = kind
-        start = self.x
-        x0 = start + 1.2
         # tops in line under the tracks, so short devices get short risers
         y0 = self.tallest - width
+        if self.last_kind is not None and self.last_y0 != y0:
+            # taps at two heights leave the same slivers
+            self.x += 0.6
+        self.last_kind, self.last_y0 = kind, y0
+        start = self.x
+        x0 = start + 1.2
         centres, gates = mosfet(cell, x0, y0, fingers, width, length, kind)
         end = centres[-1] + 0.145 + ROW_GAP
 
@@ -501,7 +512,8 @@ class Row:
         cell.rect("m1", start + 0.1, tap_low + 0.055, end - 0.26, tap_high - 0.055)
         self.riser(start + 0.1, start + 0.35, tap_low + 0.055, body)
         if not n_type:
-            cell.rect("nwell", start, tap_low - NWELL_MARGIN, end, bar[1] + NWELL_MARGIN)
+            # one nwell over neighbouring pfets (nwell.2a)
+            cell.rect("nwell", before if joined else start, tap_low - NWELL_MARGIN, end, bar[1] + NWELL_MARGIN)
 
         self.x = end
         if self.well_start is not None:
@@ -635,22 +647,18 @@ def half(name, cell=None):
     draw_row(row, HALF_DEVICES)
     width = row.x
 
-    # Rf at the bottom edge, which faces the other half's Rf across the centre line
-    first, second, length = HALF_RF
-    x, y_dummy = 1.0, HALF_RF_Y
-    y_rf = y_dummy - RES_PITCH
-    left, right = resistor(cell, x, y_rf, length)
-    m3_riser(cell, row, x + 0.5, left[1], first)
-    m3_riser(cell, row, right[0] + RES_CONTACT / 2 - 0.5, right[1], second)
-    left, right = resistor(cell, x, y_dummy, length)
-    m3_riser(cell, row, x + 1.6, left[1], "VSS")
-    m3_riser(cell, row, right[0] + RES_CONTACT / 2 - 1.6, right[1], "VSS")
+    ends = []
+    for first, second, length, x, y, inset in HALF_RESISTORS:
+        left, right = resistor(cell, x, y, length)
+        m3_riser(cell, row, x + inset, left[1], first)
+        m3_riser(cell, row, right[0] + RES_CONTACT / 2 - inset, right[1], second)
+        ends.append(right[0] + RES_CONTACT / 2)
 
     y_mim = row.track_y(HALF_TRACKS[-1]) + 3.0 + MIM_TAB
-    x_mim = x + 2 * RES_CONTACT + length + 3.0
+    x_mim = HALF_RESISTORS[0][3] + 2 * RES_CONTACT + HALF_RESISTORS[0][2] + 3.0
     for net, columns, rows in HALF_MIMS:
         x_mim = mim_array(cell, row, x_mim, y_mim, columns, rows, net, "VSS")
-    row.finish(max(width, x_mim), ports=HALF_PORTS)
+    row.finish(max([width, x_mim] + ends), ports=HALF_PORTS)
     return cell
 
 

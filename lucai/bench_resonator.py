@@ -72,9 +72,11 @@ def figures():
         if loss <= 0 or r_off <= 0:
             raise MeasureError(f"the resonator alone has a negative loss at code {code}")
         pair = loss - 2 / r_on
+        f_run_ac, _, _ = zero_phase(*read_impedance(f"ac_run{code}.dat"))
         noise = noise_density(f"noise{code}.dat", f_off) / r_off ** 2 + 2 * BOLTZMANN * kelvin * GAMMA * pair
         found += [
-            (f"f_code{code}_mhz", f_run / 1e6), (f"fac_code{code}_mhz", f_on / 1e6), (f"fres_code{code}_mhz", f_off / 1e6),
+            (f"f_code{code}_mhz", f_run / 1e6), (f"fac_code{code}_mhz", f_on / 1e6), (f"facrun_code{code}_mhz", f_run_ac / 1e6),
+            (f"f_dev_code{code}_pct", 100 * (f_run / f_run_ac - 1)), (f"fres_code{code}_mhz", f_off / 1e6),
             (f"gm_ratio_code{code}", pair / loss), (f"g_res_code{code}_ms", loss * 1e3), (f"q_code{code}", q),
             (f"amp_code{code}_mv", amplitude / 2 * 1e3),
             ("dbc_1mhz", measure.leeson_dbc(noise, r_off, amplitude, f_run, q, OFFSET_HZ)),
