@@ -4,9 +4,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists venv sim test signoff plots clean
+.PHONY: all netlists layout venv sim test signoff plots clean
 
-all: netlists venv
+all: netlists layout venv
 
 netlists: $(NETLISTS)
 
@@ -17,6 +17,12 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # signoff sim shows figures only, so the search's steps are read back from the command's log
+# The core is drawn by one script that drives Magic; its GDS stays under build/
+layout: build/layout/lucai_core.gds
+
+build/layout/lucai_core.gds: layout/lucai_layout.py
+	python3 layout/lucai_layout.py --out build/layout
+
 sim: netlists venv
 	signoff sim signoff/lucai.toml trim --corner $(CORNER); status=$$?; \
 	grep '^step ' build/signoff/lucai.sim.trim/spec/trim/$(CORNER)/command.log; exit $$status

@@ -2,7 +2,7 @@ LUCAI resonator: frequency in transient, then loss at Y, the pair's conductance 
 .include "../spice/lucai_core.spice"
 .include "fixture_hold.spice"
 .option num_threads=1
-.param ten=1.3u tcode=1.6u
+.param ten=1.3u tcode=1.5u
 
 * CODE
 * Code 0 until tcode, then code 31
@@ -17,16 +17,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(yp) v(yn) v(pb) v(nb) v(vdd) v(tg)
-tran 10p 1.9u 1.2u 50p
+tran 10p 1.7u 1.2u 50p
 wrdata resonator.dat v(yp) v(yn)
-meas tran pbhold avg v(pb) from=1.4u to=1.9u
-meas tran nbhold avg v(nb) from=1.4u to=1.9u
-meas tran vsupply avg v(vdd) from=1.4u to=1.9u
+meas tran pbhold avg v(pb) from=1.3u to=1.7u
+meas tran nbhold avg v(nb) from=1.3u to=1.7u
+meas tran vsupply avg v(vdd) from=1.3u to=1.7u
 set held_pb = $&pbhold
 set held_nb = $&nbhold
 set supply = $&vsupply
-meas tran tgrun0 avg v(tg) from=1.45u to=1.6u
-meas tran tgrun31 avg v(tg) from=1.75u to=1.9u
+meas tran tgrun0 avg v(tg) from=1.45u to=1.5u
+meas tran tgrun31 avg v(tg) from=1.62u to=1.7u
 set held_tg0 = $&tgrun0
 set held_tg31 = $&tgrun31
 

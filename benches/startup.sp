@@ -10,9 +10,9 @@ vc3 c3in 0 {vdd * b3}
 vc4 c4in 0 {vdd * b4}
 
 * KICK
-* The core is exactly symmetric, so growth would start from numerical imbalance alone. One MIM unit from an edge
-* that rises with EN puts the same charge on YP at every corner.
-vkick kick 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
+* The core is exactly symmetric, so growth would start from numerical imbalance alone. A 1% edge through one MIM
+* unit, rising with EN, puts about 0.5 mV on YP at every corner, about 1% of the final swing.
+vkick kick 0 pwl(0 0 {ten} 0 {ten + 100p} {0.01 * vdd})
 rkick kick kickr 100
 xkick kickr yp sky130_fd_pr__cap_mim_m3_1 W=1.85 L=1.85
 

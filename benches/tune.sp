@@ -2,11 +2,12 @@ LUCAI tuning: all 32 codes in one transient after the bias settles
 .include "../spice/lucai_core.spice"
 .include "fixture_core.spice"
 .option num_threads=1
-.param ten=2.0u tcode=2.3u tseg=100n
+.param ten=2.0u tcode=2.3u tseg=60n
 
 * CODE STEPS
 * Each bit is a square wave of twice the period of the bit below, so the code counts up by one every segment.
-* A segment gives the amplitude loop 60 ns to settle on the new code before its frequency is read.
+* A segment gives the amplitude loop 30 ns to settle on the new code (it settles in 10 to 20 ns) before its
+* frequency is read over the last 30 ns.
 vc0 c0in 0 pulse(0 {vdd} {tcode + 1 * tseg} 100p 100p {1 * tseg - 100p} {2 * tseg})
 vc1 c1in 0 pulse(0 {vdd} {tcode + 2 * tseg} 100p 100p {2 * tseg - 100p} {4 * tseg})
 vc2 c2in 0 pulse(0 {vdd} {tcode + 4 * tseg} 100p 100p {4 * tseg - 100p} {8 * tseg})
@@ -23,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(yp) v(yn)
-tran 10p 5.5u 2.25u 50p
+tran 10p 4.25u 2.25u 50p
 wrdata tune.dat v(yp) v(yn)
 .endc
 .end

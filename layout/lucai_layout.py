@@ -46,7 +46,7 @@ HALF_DEVICES = (
     ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),
     ("M7", "pfet", 12, 24, 0.5, "Y", "PT", "VDD", "VDD"),
 )
-HALF_TRACKS = ("VSS", "X", "G", "Y", "VDD", "PB", "NB", "PT")
+HALF_TRACKS = ("G", "VSS", "X", "VDD", "Y", "PB", "NB", "PT")  # G and X, X and Y kept apart by supplies
 HALF_PORTS = ("VDD", "VSS", "PB", "NB", "PT", "X", "Y")
 HALF_RF_Y = -5.0                 # dummy Rf; keeps the two halves' deep n-wells 6.3 um apart
 # res_high_po under the row: left end, right end, length, x, y, riser inset from each end.

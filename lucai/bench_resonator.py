@@ -11,7 +11,7 @@ from .measure import MeasureError
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0  # drain noise factor taken for the short-channel pair
 OFFSET_HZ = 1e6
-WINDOWS = {0: (1.45e-6, 1.6e-6), 31: (1.75e-6, 1.9e-6)}
+WINDOWS = {0: (1.45e-6, 1.5e-6), 31: (1.62e-6, 1.7e-6)}
 
 
 def zero_phase(frequency, real, imag):

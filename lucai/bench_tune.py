@@ -5,8 +5,8 @@ import numpy as np
 from . import measure
 
 CODE_START_S = 2.3e-6
-SEGMENT_S = 100e-9
-SETTLE_S = 60e-9
+SEGMENT_S = 60e-9
+SETTLE_S = 30e-9
 CODES = 32
 
 

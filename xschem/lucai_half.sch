@@ -74,11 +74,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CY[9:0] model=cap_mim_m3_1 W
 C {lab_pin.sym} 250 370 0 1 {name=l37 lab=Y}
 C {lab_pin.sym} 250 430 0 1 {name=l38 lab=VSS}
 T {10 units} 280 440 0 0 0.2 0.2 {}
-C {capa.sym} 500 400 0 0 {name=CWX m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 370 0 1 {name=l39 lab=X}
-C {lab_pin.sym} 500 430 0 1 {name=l40 lab=VSS}
-T {estimated wire load} 530 440 0 0 0.2 0.2 {}
-C {capa.sym} 750 400 0 0 {name=CWY m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 750 370 0 1 {name=l41 lab=Y}
-C {lab_pin.sym} 750 430 0 1 {name=l42 lab=VSS}
-T {estimated wire load} 780 440 0 0 0.2 0.2 {}
