@@ -2,44 +2,32 @@
 
 LUCAI is a 600 MHz clock source for one accelerator tile on SKY130.
 It is trimmed at power-up by a 5-bit code and needs no inductor.
-Every figure here comes from the schematic in ngspice with the kit's models, from the benches named beside it in one whole `signoff run`; no block is drawn or extracted yet.
+Every figure here comes from one whole `signoff run signoff/lucai.toml` on the schematic netlists in ngspice with the kit's models, unless a line says otherwise; the core is drawn and extracted, but the rows of signoff/lucai.toml still run on its schematic (see Layout).
 
 ## Operation
 
-The supply ramps up with REF running, and the bias settles within 0.3 us of the end of the ramp (bias bench, worst of four corners and two ramps).
-EN then turns on the pair's tail and the M3 sources of both halves together, and the oscillation reaches 90% of its amplitude within 40 to 90 ns at tt (startup bench).
-RST_N releases the divider, and a binary search over CODE0..CODE4, done by the trim logic, picks the code whose divided clock is nearest 75 MHz.
-On transistors at tt the search ends on code 18 at 598.8 MHz, 0.21% from 600 MHz (trim bench).
+The supply ramps up with REF running, and the bias settles within about 1 us of the later of the end of the ramp and the first REF edge (bias bench, worst of four cases and four corners).
+With EN low the pair is off, its tail gate TG rests on NB, and the resonator holds its operating point.
+When EN rises the pair starts from TG = NB (24 tail units), the oscillation grows within a few nanoseconds, overshoots, and the amplitude control brings the swing at Y to 40 to 60 mV a side within about 100 ns.
+RST_N releases the divider, and a binary search over CODE0..CODE4 picks the code whose divided clock is nearest 75 MHz.
 
-## Figures at typical (tt, 1.8 V, 27 C)
+## Design in brief
 
-| Figure | Value | Bench |
-|---|---|---|
-| Frequency at code 0, 16, 31 | 877, 618, 494 MHz | tune |
-| Largest step between codes | 2.69% | tune |
-| Supply power, running at code 16 | 2.18 mW (1.21 mA) | power |
-| Supply current with EN low | 1.13 mA | power |
-| Amplitude per side, code 0 and 31 | 126 and 74 mV | startup |
-| Start-up to 90%, code 0 and 31 | 38 and 88 ns | startup |
-| Buffer swing and duty cycle | 104%, 49.6 to 49.9% | buffer |
-| Common-mode decay in 50 ns | 52.8 dB | stability |
-| Resonator Q and L per node at code 16, with Rf and with Rf shorted | 2.32 and 138 nH, 1.06 and 91 nH | rfq |
-| DC level of X with EN low | 0.68 V | rfq |
-| Phase noise at 1 MHz (Leeson estimate from .noise) | -87 dBc/Hz | pn |
+| Block | Contents |
+|---|---|
+| lucai_half | M1 (10/0.15 lvt) transconductor at 30 PB units, M2 follower (16/0.15 lvt, own p-well, body at X), Rf of 18 kohm from G to X, level shift into G from M6 (0.8 PB unit) and RLS (72 kohm to VDD), M5 sink of 18 NB units at X, M7 returning half the tail into Y, 36 fixed MIM units on X and 10 on Y |
+| lucai_pair | cross-coupled 28/0.15 lvt pair on Y, enable switch above a 24-unit tail on TG, and a one-unit replica that sets PT |
+| lucai_level | rectifying pair (two 4/0.5 lvt devices on YP and YN against one 9/0.5 device on their common mode) into a current-mode integrator on TG; with EN low TG rests on NB |
+| lucai_bankx, lucai_bank | 5-bit banks of the 1.85 um MIM unit, two units a bit on X and one on Y, with nfet switches of 0.6 um a unit |
+| lucai_bias | beta multiplier with a resistor of two 82-unit MIM plates switched at REF, level-sensitive start-up, NB diode of W/L 8 |
+| lucai_buffer | AC-coupled self-biased lvt inverters on YP and YN, a weak latch and a driver into the divider and the clkbuf_4 |
 
-The idle current is high because the halves' sources, M4 and M5, stay on with EN low, so that X keeps its operating point, and the buffer's self-biased stages rest at their switching points.
+## Figures
 
-## Corners
+FIGURES_TABLE
 
-| Corner | Code 0 | Code 31 | State |
-|---|---|---|---|
-| tt (1.8 V, 27 C) | 877 MHz | 494 MHz | all rows run there are met |
-| ff_cold (1.95 V, -40 C, low R and C) | 996 MHz | 570 MHz | code 31 misses 540 MHz |
-| ss_hot (1.6 V, 105 C, high R and C) | none | none | does not oscillate |
-| ss_cold (1.6 V, -40 C, high R and C) | none | none | does not oscillate |
+## Layout
 
-At 1.6 V the stack of the pair's gate-source voltage, the tail, M2 and M4 does not fit, which doc/failures/core-slow-corners.md describes.
+LAYOUT_TEXT
 
-![Tuning at tt and ff_cold](plots/tuning.png)
-
-The plot is drawn by scripts/plot_tuning.py from the tune bench's waveforms.
+![Layout of the core](plots/lucai_core_layout.png)
