@@ -1,15 +1,15 @@
 LUCAI buffer into the divider at codes 0 and 31
 .include "../spice/lucai_core.spice"
 .option num_threads=1
-.param ten=2.0u trst=2.1u bits=0
+.param ten=1.3u trst=1.4u bits=0
 
 * SUPPLIES
 * The buffer and the divider have supplies of their own, so that each one's current can be read.
-* All ramp up in 1 us, as at power-up, so that the bias starts as it does in the tile.
-vdd vdd 0 pwl(0 0 1u {vdd})
-vbuffer vdd_buffer 0 pwl(0 0 1u {vdd})
-vdivider vdd_divider 0 pwl(0 0 1u {vdd})
-vdrive vdrive 0 pwl(0 0 1u {vdd})
+* All ramp up in 0.2 us, and the bias settles by about 1.1 us at every corner.
+vdd vdd 0 pwl(0 0 0.2u {vdd})
+vbuffer vdd_buffer 0 pwl(0 0 0.2u {vdd})
+vdivider vdd_divider 0 pwl(0 0 0.2u {vdd})
+vdrive vdrive 0 pwl(0 0 0.2u {vdd})
 
 * REFERENCE
 vrefin refin 0 pulse(0 {vdd} 3n 100p 100p 19.9n 40n)
@@ -56,21 +56,21 @@ save v(vdd) v(ck) v(out) i(vbuffer) i(vdivider)
 
 * CODE 0
 * Only the settled oscillation, from 300 ns after EN, is kept.
-tran 10p 2.45u 2.3u 50p
+tran 10p 1.75u 1.6u 50p
 let buffer = -1000 * i(vbuffer)
 let divider = -1000 * i(vdivider)
-meas tran buffer_ma avg buffer from=2.3u to=2.45u
-meas tran divider_ma avg divider from=2.3u to=2.45u
+meas tran buffer_ma avg buffer from=1.6u to=1.75u
+meas tran divider_ma avg divider from=1.6u to=1.75u
 wrdata buffer_code0.dat v(vdd) v(ck) v(out)
 
 * CODE 31
 alterparam bits=1
 reset
-tran 10p 2.45u 2.3u 50p
+tran 10p 1.75u 1.6u 50p
 let buffer = -1000 * i(vbuffer)
 let divider = -1000 * i(vdivider)
-meas tran buffer_ma avg buffer from=2.3u to=2.45u
-meas tran divider_ma avg divider from=2.3u to=2.45u
+meas tran buffer_ma avg buffer from=1.6u to=1.75u
+meas tran divider_ma avg divider from=1.6u to=1.75u
 wrdata buffer_code31.dat v(vdd) v(ck) v(out)
 .endc
 .end

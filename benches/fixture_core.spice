@@ -2,9 +2,9 @@
 * Parameters: ten (EN rises). The deck drives c0in..c4in, the code bits ahead of their kit buffers.
 
 * SUPPLIES
-* Both supplies ramp up in 1 us, as at power-up, so that the bias starts as it does in the tile.
-vdd vdd 0 pwl(0 0 1u {vdd})
-vdrive vdrive 0 pwl(0 0 1u {vdd})
+* Both supplies ramp up in 0.2 us, and the bias settles by about 1.1 us at every corner (bias bench, settled-supply case).
+vdd vdd 0 pwl(0 0 0.2u {vdd})
+vdrive vdrive 0 pwl(0 0 0.2u {vdd})
 
 * REFERENCE
 vrefin refin 0 pulse(0 {vdd} 3n 100p 100p 19.9n 40n)

@@ -7,7 +7,7 @@ vc2 c2in 0 {vdd * b2}
 vc3 c3in 0 {vdd * b3}
 vc4 c4in 0 {vdd * b4}
 .option num_threads=1
-.param ten=2.0u tkick=2.4u b0=0 b1=0 b2=0 b3=0 b4=0
+.param ten=1.3u tkick=1.7u b0=0 b1=0 b2=0 b3=0 b4=0
 
 * START KICK
 vstart start 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
@@ -29,9 +29,9 @@ save v(yp) v(yn)
 
 * CODE 0: KICK, THEN LEVEL STEP
 * The set level follows the width ratio of the reference device to the rectifier, so scaling the reference's
-* multiplier by 1.12 at 2.5 us steps the set level by about a fifth.
-stop when time > 2.5u
-tran 10p 2.7u 1.9u 50p
+* multiplier by 1.12 at 1.8 us steps the set level by about a fifth.
+stop when time > 1.8u
+tran 10p 2.0u 1.2u 50p
 delete all
 alter @m.xlevel.xmr.msky130_fd_pr__nfet_01v8_lvt[m] = 1.12
 resume
@@ -45,8 +45,8 @@ alterparam b3=1
 alterparam b4=1
 reset
 save v(yp) v(yn)
-stop when time > 2.5u
-tran 10p 2.7u 1.9u 50p
+stop when time > 1.8u
+tran 10p 2.0u 1.2u 50p
 delete all
 alter @m.xlevel.xmr.msky130_fd_pr__nfet_01v8_lvt[m] = 1.12
 resume

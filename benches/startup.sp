@@ -2,7 +2,7 @@ LUCAI start-up from the enable edge at codes 0 and 31
 .include "../spice/lucai_core.spice"
 .include "fixture_core.spice"
 .option num_threads=1
-.param ten=2.0u b0=0 b1=0 b2=0 b3=0 b4=0
+.param ten=1.3u b0=0 b1=0 b2=0 b3=0 b4=0
 vc0 c0in 0 {vdd * b0}
 vc1 c1in 0 {vdd * b1}
 vc2 c2in 0 {vdd * b2}
@@ -21,17 +21,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(yp) v(yn) @m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 2.35u 1.95u 50p
+tran 10p 1.65u 1.25u 50p
 wrdata start0.dat v(yp) v(yn)
 
 * HEADROOM
 * V_DS over V_dsat of M4, M5 and the tail, the least over the settled swing
 let room_m4 = abs(@m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran headroom_m4_code0_v min room_m4 from=2.2u to=2.35u
+meas tran headroom_m4_code0_v min room_m4 from=1.5u to=1.65u
 let room_m5 = abs(@m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran headroom_m5_code0_v min room_m5 from=2.2u to=2.35u
+meas tran headroom_m5_code0_v min room_m5 from=1.5u to=1.65u
 let room_tail = abs(@m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran headroom_tail_code0_v min room_tail from=2.2u to=2.35u
+meas tran headroom_tail_code0_v min room_tail from=1.5u to=1.65u
 alterparam b0=1
 alterparam b1=1
 alterparam b2=1
@@ -39,13 +39,13 @@ alterparam b3=1
 alterparam b4=1
 reset
 save v(yp) v(yn) @m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 2.35u 1.95u 50p
+tran 10p 1.65u 1.25u 50p
 wrdata start31.dat v(yp) v(yn)
 let room_m4 = abs(@m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xhalfp.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-meas tran headroom_m4_code31_v min room_m4 from=2.2u to=2.35u
+meas tran headroom_m4_code31_v min room_m4 from=1.5u to=1.65u
 let room_m5 = abs(@m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xhalfp.xm5.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran headroom_m5_code31_v min room_m5 from=2.2u to=2.35u
+meas tran headroom_m5_code31_v min room_m5 from=1.5u to=1.65u
 let room_tail = abs(@m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xpair.xmt.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran headroom_tail_code31_v min room_tail from=2.2u to=2.35u
+meas tran headroom_tail_code31_v min room_tail from=1.5u to=1.65u
 .endc
 .end

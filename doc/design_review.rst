@@ -23,22 +23,22 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - high
      - The beta multiplier's resistor is a cap_mim_m3_1 switched at REF, so gm follows f_REF times a MIM
        capacitance and the kit's R and C corners cancel. REF runs whenever the oscillator runs.
-     - tune bench at four corners: 877, 618 and 494 MHz at codes 0, 16 and 31 at tt, 996, 711 and 570 MHz at
-       ff_cold, no oscillation at ss_hot and ss_cold, so the slow-to-fast spread is not known yet (open)
+     - tune bench at four corners (schematic): 784, 552 and 433 MHz at codes 0, 16 and 31 at tt, 709 to 799 MHz
+       at code 0 and 378 to 453 MHz at code 31 over the corners, a slow-to-fast spread of 1.13 at code 0
    * - 2
      - The gyrator limits the amplitude before the pair does. M2 cuts off at 37 to 58 mV a side and the transient
        runs 4 to 11% below the AC resonance that the model is fitted to.
      - high
      - The pair's tail limits the amplitude. C_Y/C_X is set near gm1/gm2, so Y swings no more than X.
-     - margin bench at tt: 876 against 922 MHz at code 0 (-5.0%) and 494 against 513 MHz at code 31 (-3.7%), with
-       126 and 74 mV a side; no oscillation at ss_hot (open, see the note on the amplitude)
+     - superseded by case 11: the amplitude control holds 40 to 60 mV a side, and the margin bench compares the
+       transient with the pair-on zero phase at the settled tail (rows ac_agree_code0 and ac_agree_code31)
    * - 3
      - M2 carried the difference of the pair current and M3, so a pair-to-M1 offset moved its current 1.5 times
        as much. The worst of 40 samples at ss_hot, code 0, was near 635 MHz.
      - high
      - M5 sinks the current of M2, the pair has an nfet tail, and M3 returns half the tail as a pfet mirror.
-     - margin rows, 40 samples at ss_hot: no sample oscillates (open); at tt without mismatch the ratio is 1.61 at
-       code 0 and 1.31 at code 31
+     - margin rows, 40 samples at ss_hot (open): two samples die after the start burst and the worst code-31
+       ratio is 1.32; doc/attempts/ holds the two attempts so far
    * - 4
      - With EN low nothing held X, so the AC bench needed the pair on and the model counted the pair twice.
      - high
@@ -50,8 +50,7 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        the rest.
      - medium
      - M2 sits in an isolated p-well with its body at X. The buffer is designed for 50 mV a side.
-     - tune, startup and buffer benches at ss_cold: no oscillation; Y sits near 1.54 V of 1.6 V in exploratory AC
-       decks, so M4 has under 0.1 V (open)
+     - tune, startup and buffer benches at ss_cold: all met; M4 keeps 0.14 V over V_dsat with the swing
    * - 6
      - With 3% local steps the trim error bound is 2.03 to 2.24% at the slow corners.
      - medium

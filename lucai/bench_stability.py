@@ -5,9 +5,9 @@ import numpy as np
 from . import measure
 from .measure import MeasureError
 
-KICK_S = 2.4e-6
+KICK_S = 1.7e-6
 SPAN_S = 50e-9
-STEP_S = 2.5e-6
+STEP_S = 1.8e-6
 FINAL_CYCLES = 40
 
 

@@ -2,7 +2,7 @@
 
 from . import measure
 
-ENABLE_S = 2.0e-6
+ENABLE_S = 1.3e-6
 
 
 def start(path, enable=ENABLE_S):
