@@ -24,7 +24,43 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic in ngspice with the kit's models. The core is drawn and passes DRC and LVS, but its extraction is not yet used by signoff/lucai.toml (see Layout below).
+The figures come from `signoff run signoff/lucai.toml` started at 04:53 UTC and, for the benches changed while it ran (startup, tune, stability at the new enable time), from `signoff sim signoff/lucai.toml BENCH --corner C` runs of the committed decks; the last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
+
+| Row | Limit | Worst figure | Corner | Bench |
+|---|---|---|---|---|
+| tune_code0 | > 660 MHz | 709.1 MHz | ss_hot | tune |
+| tune_code31 | < 540 MHz | 453.4 MHz | ff_cold | tune |
+| tune_step | at most 3% | 2.79% | ss_cold | tune |
+| startup_code0, startup_code31 | at most 200 ns | 4.0 and 5.0 ns | ss_cold | startup |
+| margin_gm_code0, margin_gm_code31 | at least 1.5, 40 samples | open: 1.81 and 1.32, and three samples stop oscillating after the start burst | ss_hot | margin |
+| margin_f_code0, margin_f_code31 | > 660 and < 540 MHz, 40 samples | open: 678.5 and 391.2 MHz, three samples without a figure | ss_hot | margin |
+| buffer_swing | at least 90% | 101.3% | ff_cold | buffer |
+| buffer_duty | 45 to 55% | 48.98 to 50.07% | ff_cold | buffer |
+| power | at most 5.2 mW | 3.06 mW (1.70 mA) | tt | power |
+| main_typical | at most 2% | 0.72% | tt | trim |
+| bias_startup | at most 2 us | 1.04 us | ss_hot | bias |
+| cm_stability | at least 20 dB | 26.3 dB | ss_hot | stability |
+| level_stability | at most 150 ns | 15.2 ns (step of 20.6%) | ff_cold | stability |
+| ac_agree_code0, ac_agree_code31 (project rows) | within 2% | +1.50% and -1.48% | ss_hot, ff_cold | margin |
+| g_res_code0, g_res_code31 (project rows) | > 0 mS | 0.710 and 0.860 mS | ss_cold, ff_cold | margin |
+| rf_q_gain (project row) | at least 1 | open at ss_hot (no inductive range with Rf shorted); 2.22 at ff_cold | ff_cold | rfq |
+| phase_noise (stretch) | at most -95 dBc/Hz | -70.7 dBc/Hz, Leeson estimate from .noise | ff_cold | pn |
+| cal_time, cal_error, model_agreement, main_every_corner, rtl_*, flow_* | | not built | | |
+
+The start-up figure is the time to the first peak above 90% of the settled swing. From the 0.5 mV kick the swing grows in a few nanoseconds, overshoots to four to seven times its settled value and settles within about 60 to 110 ns (doc/crossings.md).
+The startup bench also prints the least V_DS - V_dsat over the settled swing: M4 0.14 V at ss_cold, M5 0.15 V at ss_hot, the tail 0.17 V at ff_cold and more elsewhere.
+The amplitude control holds 37 to 60 mV a side at Y (37 mV at ff_cold, 41 at ss_cold, 47 at tt, 60 at ss_hot).
+The crossings (ss at 1.95 V and -40 C, ff at 1.6 V and 105 C, tt at 1.6 and 1.95 V, and passives against transistors) are in doc/crossings.md; every row run there is met.
+
+## Layout
+
+layout/lucai_layout.py draws the core in Magic in about 2 seconds: both halves mirrored, the two Rf side by side at the centre line, M2 in its deep n-well, the pair interdigitated with dummies, and the four banks as unit-MIM arrays with dummy rings.
+`signoff run signoff/lucai_core.toml` passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells, and its planted layout fault is caught.
+The extraction adds 113 to 122 fF of wiring to each resonator node, against the 5 fF the schematic estimated, and the margin bench on the extracted core runs at 464 MHz (ss_hot) to 518 MHz (ff_cold) at code 0 against 700 to 800 MHz on the schematic.
+So lucai_core has no layout key in signoff/lucai.toml yet, and the rows that name the extracted core stay open until the fixed MIMs absorb the wiring and the floorplan shortens it.
+
+![Layout of the core](doc/plots/lucai_core_layout.png)
 
 ## Tools
 
@@ -45,7 +81,26 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 `.ci/run` is what CI runs: it builds from source, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs `make test`.
 
-CPU_TABLE
+## CPU time
+
+Minutes of single-thread ngspice runs per bench, summed over corners and samples, from the run of 04:53 UTC on an 8-core host that was running other simulations beside it. Since that run, startup, tune, stability and buffer start 0.7 us earlier, which takes about a quarter off their figures.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| margin | 44 | 81.7 |
+| tune | 4 | 32.1 |
+| startup | 4 | 24.1 |
+| stability | 4 | 19.2 |
+| buffer | 4 | 17.1 |
+| pn | 4 | 7.4 |
+| bias | 4 | 5.7 |
+| trim | 1 | 4.6 |
+| power | 1 | 3.4 |
+| rfq | 4 | 0.9 |
+| planted fault (tune at four corners) | 4 | about 25 |
+| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | | about 2 |
+
+That is about 220 CPU minutes, more than a 2-core machine can run in CI's 120 minutes, which signoff/pending lists.
 
 ## Layout of the sources
 

@@ -24,10 +24,37 @@ RST_N releases the divider, and a binary search over CODE0..CODE4 picks the code
 
 ## Figures
 
-FIGURES_TABLE
+Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; schematic, from the runs the README names.
+
+| Figure | Value | Corner | Bench |
+|---|---|---|---|
+| Frequency at code 0, 16, 31 | 784, 552, 433 MHz | tt | tune |
+| Frequency at code 0 | 709 MHz (lowest) | ss_hot | tune |
+| Frequency at code 31 | 453 MHz (highest) | ff_cold | tune |
+| Largest step between codes | 2.79% | ss_cold | tune |
+| Swing at Y, a side | 37 to 60 mV | ff_cold to ss_hot | startup |
+| Start-up to 90% of the swing | 5.0 ns | ss_cold, code 31 | startup |
+| Transient against pair-on AC zero phase at Y | +1.50% / -1.48% | ss_hot code 0 / ff_cold code 31 | margin |
+| Pair over loss at the start tail, no mismatch | 2.51 (code 0), 1.85 (code 31) | ss_hot | margin |
+| Supply power, running at code 16 | 3.06 mW (1.70 mA) | tt | power |
+| Supply current with EN low | 1.63 mA | tt | power |
+| Trim on transistors | code 11 to 12, error 0.2 to 0.7% | tt | trim |
+| Bias settling after supply and first REF edge | 1.04 us | ss_hot | bias |
+| Buffer swing and duty cycle | 101.3%, 48.98 to 50.07% | ff_cold | buffer |
+| Common-mode decay in 50 ns | 26.3 dB | ss_hot | stability |
+| Amplitude loop settling after a 20% step | 15.2 ns | ff_cold | stability |
+| Resonator Q at Y with Rf and with Rf shorted, code 16 | 1.30 and 0.44 | tt | rfq |
+| Phase noise at 1 MHz (Leeson estimate from .noise) | -70.7 to -74.4 dBc/Hz | four corners | pn |
+
+The idle current is high because the halves, the buffer's self-biased stages and the level shift stay on with EN low, so that the resonator keeps its operating point.
+In mismatch the core is not yet robust: three of 40 samples at ss_hot stop oscillating after the start burst (doc/failures/core-detector-offset.md).
 
 ## Layout
 
-LAYOUT_TEXT
+The core (both halves, the pair and four banks) is drawn by layout/lucai_layout.py and passes DRC, LVS and extraction in `signoff run signoff/lucai_core.toml`, 30,455 um2 in all. Its extraction adds 113 to 122 fF to each resonator node, so at code 0 the extracted core runs at 464 to 518 MHz over the four corners (margin bench on the extracted core), against 700 to 800 MHz on the schematic. Every figure above is therefore a schematic figure, and the extracted rows stay open.
 
 ![Layout of the core](plots/lucai_core_layout.png)
+
+![Tuning of the first cut at tt and ff_cold](plots/tuning.png)
+
+The tuning plot is still the first cut's; scripts/plot_tuning.py redraws it from a whole sign-off run with `make plots`.

@@ -1,6 +1,6 @@
 # Start-up burst and the offset between YP and YN
 
-In the whole sign-off run of the revised core, two of the 40 mismatch samples at ss_hot (samples 1 and 5 of the margin bench) stopped oscillating a few nanoseconds after EN, and three more held a pair conductance of only 1.32 to 1.33 times the loss at code 31 with TG at its start value.
+In the whole sign-off run of the revised core, three of the 40 mismatch samples at ss_hot (samples 1, 5 and 37 of the margin bench) stopped oscillating a few nanoseconds after EN, and three more held a pair conductance of only 1.32 to 1.33 times the loss at code 31 with TG at its start value.
 
 The waveforms of sample 1 show two causes. With 24 tail units the growth from EN is fast, and the first cycles reach 600 mV differential, about ten times the settled swing, before the amplitude control can act. Mismatch between the halves also leaves 25 to 35 mV of DC offset between YP and YN, and the rectifier, whose gates sit on YP and YN directly, reads that offset as swing. After the burst the control lowered the tail until the oscillation died, and the offset alone then held it at its set level.
 
