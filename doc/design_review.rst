@@ -79,7 +79,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - high
      - The assembled lucai_core gets its own analog configuration and layout key, with DRC and LVS, and its
        extracted netlist serves every row that names the extracted core.
-     - not built yet: the core is not drawn (listed in signoff/pending)
+     - signoff/lucai_core.toml: DRC, LVS and extraction pass for the drawn core, which shows 113 to 122 fF of
+       wiring a node; the rows of signoff/lucai.toml still run on the schematic core (listed in signoff/pending)
    * - R3
      - A reference that starts 10 us after reset release leaves the bias unsettled during the first window, so the
        MSB is cleared and the search ends 7% high with DONE set.

@@ -15,13 +15,13 @@ Every figure below comes from the schematic netlists (signoff prints "met on the
 
 ## Method
 
-The crossings are [[corner]] entries in a scratch configuration, cross.toml, that holds `include = "signoff/lucai.toml"` and the six corners of the table, written exactly as the locked corners are.
+The crossings are [[corner]] entries in a configuration, tests/cases/crossings.toml, that holds `include = "signoff/lucai.toml"` and the six corners of the table, written exactly as the locked corners are.
 Included files add up, so the locked corners and rows stay as they are.
 Each run was made from the project's root as
 
-    signoff sim /work/run/cross/cross.toml BENCH --corner NAME --out /work/run/cross/out_BENCH_NAME
+    signoff sim tests/cases/crossings.toml BENCH --corner NAME --out OUT
 
-with BENCH one of bias, startup, stability, buffer and tune, and out_BENCH_NAME_b for the second tune runs.
+with BENCH one of bias, startup, stability, buffer and tune, and OUT a scratch folder of its own for every run.
 Every run exited with status 0 and printed all its figures, so no run failed to give a figure.
 
 The core changed while the runs were made, so two versions were simulated:

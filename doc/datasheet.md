@@ -11,7 +11,7 @@ With EN low the pair is off, its tail gate TG rests on NB, and the resonator hol
 When EN rises the pair starts from TG = NB (24 tail units), the oscillation grows within a few nanoseconds, overshoots, and the amplitude control brings the swing at Y to 40 to 60 mV a side within about 100 ns.
 RST_N releases the divider, and a binary search over CODE0..CODE4 picks the code whose divided clock is nearest 75 MHz.
 
-## Design in brief
+## Blocks
 
 | Block | Contents |
 |---|---|
