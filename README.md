@@ -83,24 +83,25 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 ## CPU time
 
-Minutes of single-thread ngspice runs per bench, summed over corners and samples, from the run of 04:53 UTC on an 8-core host that was running other simulations beside it. Since that run, startup, tune, stability and buffer start 0.7 us earlier, which takes about a quarter off their figures.
+`.ci/run` in a fresh clone with an empty HOME took 30 minutes on 8 cores and 176 CPU minutes (user time of the whole script) at 05:30 UTC.
+The table gives the minutes of single-thread ngspice runs per bench in that run, summed over corners and samples (wall time of each run, which the busy host inflates a little).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| margin | 44 | 81.7 |
-| tune | 4 | 32.1 |
-| startup | 4 | 24.1 |
-| stability | 4 | 19.2 |
-| buffer | 4 | 17.1 |
-| pn | 4 | 7.4 |
-| bias | 4 | 5.7 |
-| trim | 1 | 4.6 |
-| power | 1 | 3.4 |
-| rfq | 4 | 0.9 |
-| planted fault (tune at four corners) | 4 | about 25 |
-| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | | about 2 |
+| margin | 44 | 73.0 |
+| tune | 4 | 19.6 |
+| planted fault (tune at four corners) | 4 | 18.8 |
+| stability | 4 | 16.1 |
+| buffer | 4 | 13.5 |
+| startup | 4 | 11.9 |
+| pn | 4 | 7.2 |
+| bias | 4 | 5.5 |
+| trim | 1 | 4.3 |
+| power | 1 | 3.2 |
+| rfq | 4 | 1.0 |
+| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 4 | 1.9 |
 
-That is about 220 CPU minutes, more than a 2-core machine can run in CI's 120 minutes, which signoff/pending lists.
+On a 2-core machine the same script should take about 90 to 100 minutes, inside CI's 120, with little room for the model, the top bench and the trim flow that are still to come.
 
 ## Layout of the sources
 
