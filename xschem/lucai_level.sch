@@ -63,6 +63,7 @@ C {lab_pin.sym} 270 370 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 230 400 0 0 {name=l30 lab=DB}
 C {lab_pin.sym} 270 430 0 1 {name=l31 lab=DB}
 C {lab_pin.sym} 270 400 0 1 {name=l32 lab=VDD}
+T {diode of the reference side, as MPA} 280 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MPO L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l34 lab=DB}
@@ -74,11 +75,13 @@ C {lab_pin.sym} 770 370 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 730 400 0 0 {name=l38 lab=DA}
 C {lab_pin.sym} 770 430 0 1 {name=l39 lab=DM}
 C {lab_pin.sym} 770 400 0 1 {name=l40 lab=VDD}
+T {mirrors the rectifier side down to MNM} 780 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MNM L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l41 lab=DM}
 C {lab_pin.sym} 980 400 0 0 {name=l42 lab=DM}
 C {lab_pin.sym} 1020 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 400 0 1 {name=l44 lab=VSS}
+T {diode of that mirror, same size as MNO} 1030 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MNO L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 370 0 1 {name=l45 lab=TG}
 C {lab_pin.sym} 1230 400 0 0 {name=l46 lab=DM}

@@ -25,23 +25,23 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 ## Results
 
 Every figure below comes from the schematic in ngspice with the kit's models. The core is drawn and passes DRC and LVS, but its extraction is not yet used by signoff/lucai.toml (see Layout below).
-The figures come from `signoff run signoff/lucai.toml` started at 04:53 UTC and, for the benches changed while it ran (startup, tune, stability at the new enable time), from `signoff sim signoff/lucai.toml BENCH --corner C` runs of the committed decks; the last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
+The figures come from the `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit a2f1b19 at 06:04 UTC (its spec/table.md); the margin samples' worst figures, which signoff does not print while three samples give none, were read from the same samples' post logs of that run and of the run at 04:53 UTC, which agree. The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| tune_code0 | > 660 MHz | 709.1 MHz | ss_hot | tune |
+| tune_code0 | > 660 MHz | 708.9 MHz | ss_hot | tune |
 | tune_code31 | < 540 MHz | 453.4 MHz | ff_cold | tune |
-| tune_step | at most 3% | 2.79% | ss_cold | tune |
+| tune_step | at most 3% | 2.80% | ss_cold | tune |
 | startup_code0, startup_code31 | at most 200 ns | 4.0 and 5.0 ns | ss_cold | startup |
 | margin_gm_code0, margin_gm_code31 | at least 1.5, 40 samples | open: 1.81 and 1.32, and three samples stop oscillating after the start burst | ss_hot | margin |
 | margin_f_code0, margin_f_code31 | > 660 and < 540 MHz, 40 samples | open: 678.5 and 391.2 MHz, three samples without a figure | ss_hot | margin |
-| buffer_swing | at least 90% | 101.3% | ff_cold | buffer |
-| buffer_duty | 45 to 55% | 48.98 to 50.07% | ff_cold | buffer |
+| buffer_swing | at least 90% | 101.2% | ff_cold | buffer |
+| buffer_duty | 45 to 55% | 48.96 to 50.05% | ff_cold | buffer |
 | power | at most 5.2 mW | 3.06 mW (1.70 mA) | tt | power |
-| main_typical | at most 2% | 0.72% | tt | trim |
+| main_typical | at most 2% | 0.72% (code 12) | tt | trim |
 | bias_startup | at most 2 us | 1.04 us | ss_hot | bias |
 | cm_stability | at least 20 dB | 26.3 dB | ss_hot | stability |
-| level_stability | at most 150 ns | 15.2 ns (step of 20.6%) | ff_cold | stability |
+| level_stability | at most 150 ns | 14.1 ns | ff_cold | stability |
 | ac_agree_code0, ac_agree_code31 (project rows) | within 2% | +1.50% and -1.48% | ss_hot, ff_cold | margin |
 | g_res_code0, g_res_code31 (project rows) | > 0 mS | 0.710 and 0.860 mS | ss_cold, ff_cold | margin |
 | rf_q_gain (project row) | at least 1 | open at ss_hot (no inductive range with Rf shorted); 2.22 at ff_cold | ff_cold | rfq |

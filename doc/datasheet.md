@@ -2,7 +2,7 @@
 
 LUCAI is a 600 MHz clock source for one accelerator tile on SKY130.
 It is trimmed at power-up by a 5-bit code and needs no inductor.
-Every figure here comes from one whole `signoff run signoff/lucai.toml` on the schematic netlists in ngspice with the kit's models, unless a line says otherwise; the core is drawn and extracted, but the rows of signoff/lucai.toml still run on its schematic (see Layout).
+Every figure here comes from the whole `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit a2f1b19 at 06:04 UTC, on the schematic netlists in ngspice with the kit's models, unless a line says otherwise; the core is drawn and extracted, but the rows of signoff/lucai.toml still run on its schematic (see Layout).
 
 ## Operation
 
@@ -24,25 +24,25 @@ RST_N releases the divider, and a binary search over CODE0..CODE4 picks the code
 
 ## Figures
 
-Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; schematic, from the runs the README names.
+Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; schematic, from that run.
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|
 | Frequency at code 0, 16, 31 | 784, 552, 433 MHz | tt | tune |
 | Frequency at code 0 | 709 MHz (lowest) | ss_hot | tune |
 | Frequency at code 31 | 453 MHz (highest) | ff_cold | tune |
-| Largest step between codes | 2.79% | ss_cold | tune |
+| Largest step between codes | 2.80% | ss_cold | tune |
 | Swing at Y, a side | 37 to 60 mV | ff_cold to ss_hot | startup |
 | Start-up to 90% of the swing | 5.0 ns | ss_cold, code 31 | startup |
 | Transient against pair-on AC zero phase at Y | +1.50% / -1.48% | ss_hot code 0 / ff_cold code 31 | margin |
 | Pair over loss at the start tail, no mismatch | 2.51 (code 0), 1.85 (code 31) | ss_hot | margin |
 | Supply power, running at code 16 | 3.06 mW (1.70 mA) | tt | power |
 | Supply current with EN low | 1.63 mA | tt | power |
-| Trim on transistors | code 11 to 12, error 0.2 to 0.7% | tt | trim |
+| Trim on transistors | code 12, error 0.72% | tt | trim |
 | Bias settling after supply and first REF edge | 1.04 us | ss_hot | bias |
-| Buffer swing and duty cycle | 101.3%, 48.98 to 50.07% | ff_cold | buffer |
+| Buffer swing and duty cycle | 101.2%, 48.96 to 50.05% | ff_cold | buffer |
 | Common-mode decay in 50 ns | 26.3 dB | ss_hot | stability |
-| Amplitude loop settling after a 20% step | 15.2 ns | ff_cold | stability |
+| Amplitude loop settling after a 20% step | 14.1 ns | ff_cold | stability |
 | Resonator Q at Y with Rf and with Rf shorted, code 16 | 1.30 and 0.44 | tt | rfq |
 | Phase noise at 1 MHz (Leeson estimate from .noise) | -70.7 to -74.4 dBc/Hz | four corners | pn |
 
