@@ -4,9 +4,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists layout venv sim test signoff plots clean
+.PHONY: all netlists layout extracted venv sim test signoff plots clean
 
-all: netlists layout venv
+all: netlists layout extracted venv
 
 netlists: $(NETLISTS)
 
@@ -23,7 +23,15 @@ layout: build/layout/lucai_core.gds
 build/layout/lucai_core.gds: layout/lucai_layout.py
 	python3 layout/lucai_layout.py --out build/layout
 
-sim: netlists venv
+# signoff/lucai.toml simulates the drawn core from Magic's extraction with each
+# device's fingers merged, which halves the cost and moves no figure by 0.1%
+extracted: build/extracted/lucai_core.merged.spice
+
+build/extracted/lucai_core.merged.spice: build/layout/lucai_core.gds layout/merge_fingers.py $(NETLISTS) spice/lucai_core.spice
+	signoff extract signoff/lucai_core.toml lucai_core
+	python3 layout/merge_fingers.py build/extracted/lucai_core.spice $@
+
+sim: netlists extracted venv
 	signoff sim signoff/lucai.toml trim --corner $(CORNER); status=$$?; \
 	grep '^step ' build/signoff/lucai.sim.trim/spec/trim/$(CORNER)/command.log; exit $$status
 
@@ -41,7 +49,7 @@ $(VENV)/.done:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists extracted venv
 	signoff run signoff/lucai.toml
 
 # The tuning plot is drawn from the tune runs of a whole sign-off

@@ -1,4 +1,5 @@
 LUCAI power while running
+.include "../spice/lucai_core.spice"
 .include "../spice/lucai.spice"
 .include "fixture_top.spice"
 .option num_threads=1

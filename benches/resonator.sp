@@ -66,6 +66,9 @@ let zim = imag(v(yp) - v(yn))
 wrdata ac_on0.dat zre zim
 
 * CODE 0, PAIR AT THE TAIL OF THE RUN
+* The amplitude control runs as in the transient, so its detector loads Y as it did there, and TG is held
+* where the control settled.
+alter @venlin[pwl] = [ 0 $supply 1 $supply ]
 alter vholdtg dc = $held_tg0
 alter rholdtg = 1
 ac lin 2001 100meg 1.6g
@@ -73,6 +76,7 @@ let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata ac_run0.dat zre zim
 alter rholdtg = 1e9
+alter @venlin[pwl] = [ 0 0 1 0 ]
 
 * CODE 31
 alter @venin[pwl] = [ 0 0 1 0 ]
@@ -95,6 +99,7 @@ let zim = imag(v(yp) - v(yn))
 wrdata ac_on31.dat zre zim
 
 * CODE 31, PAIR AT THE TAIL OF THE RUN
+alter @venlin[pwl] = [ 0 $supply 1 $supply ]
 alter vholdtg dc = $held_tg31
 alter rholdtg = 1
 ac lin 2001 100meg 1.6g

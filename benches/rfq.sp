@@ -11,6 +11,11 @@ vc2 c2in 0 0
 vc3 c3in 0 0
 vc4 c4in 0 {vdd * b4}
 
+* RF SHORT
+* Open until the second AC run. It reaches G by net name, because the extracted core's resistors have no names.
+rshortp xcore.xhalfp.g xp 1e12
+rshortn xcore.xhalfn.g xn 1e12
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -45,11 +50,9 @@ let zim = imag(v(yp) - v(yn))
 wrdata rf.dat zre zim
 
 * RF SHORTED
-* Both sections of each kit resistor are set to a milliohm, so G sits on X at the same bias.
-alter @r.xcore.xhalfp.xrf.rbody[resistance] = 1e-3
-alter @r.xcore.xhalfp.xrf.rhead[resistance] = 1e-3
-alter @r.xcore.xhalfn.xrf.rbody[resistance] = 1e-3
-alter @r.xcore.xhalfn.xrf.rhead[resistance] = 1e-3
+* G is tied to X through a milliohm, so Rf is out at the same bias.
+alter rshortp = 1e-3
+alter rshortn = 1e-3
 ac lin 3001 200meg 3.2g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))

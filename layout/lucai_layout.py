@@ -13,12 +13,13 @@ MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 # MIM UNIT (um)
 MIM_SIDE = 1.85                 # cap_mim_m3_1 unit, the resonator's one capacitor unit
-MIM_PLATE = 0.2                 # met3 around the plate on three sides
+MIM_PLATE = 0.14                # met3 around the plate on three sides
 MIM_TAB = 0.45                  # met3 below the plate, room for a via2 or via3 outside the plate
-MIM_CONTACT = 0.2               # mimcc inset from the plate edge
+MIM_CONTACT = 0.32              # mimcc side, one small contact at the plate's top edge
+MIM_CONTACT_INSET = 0.1         # from the plate's top edge
 MIM_PITCH_X = 3.45              # keeps 1.34 between a plate and foreign met3 (capm.11)
 MIM_PITCH_Y = 3.70
-MIM_STRAP = 0.3                 # met4 between top plates, narrow because it couples to the plates below
+MIM_STRAP = 0.3                 # met4 in the gap between two rows of plates
 
 # RES_HIGH_PO (um)
 RES_CONTACT = 2.16              # poly contact length at each end of a res_high_po, as the kit draws it
@@ -31,32 +32,59 @@ RES_PITCH = 0.83                # two side by side, as the kit's generator space
 BANK_COLUMNS = 8                # active columns, one dummy column more on each side
 BANK_UNITS_X = (2, 4, 8, 16, 32)
 BANK_UNITS_Y = (1, 2, 4, 8, 16)
-TRACK_PITCH = 0.45              # met2 tracks under a column, one per bit
+TRACK_PITCH = 0.45              # sets the dummy ring's drop left of the first column
+TRACK_SPAN = 0.9                # outermost track from the column centre, inside the tab
 SWITCH_UNIT_W = 0.6
-BUS_PITCH = 0.6                 # met1 bit buses under the array
+BUS_PITCH = 1.0                 # met1 bit buses under the array, a VSS line between two
 BUS_WIDTH = 0.3
 
+# A current source's drain on a resonator node is carried along each finger in
+# li and meets met1 at the finger's top end only, because a met1 strip along the
+# finger couples to the gates. The li puts up to about 100 ohms in series with
+# a current source.
+BIAS_GATES = ("PB", "NB", "PT")
+RESONATOR_NETS = ("X", "Y")
+
 # RESONATOR HALF, left to right (lucai_half): name, kind, fingers, total W, L, D, G, S, B
+# M6 and M1 come first, so that G is a short local wire at the row's left end.
+# The devices on Y follow, next to the core's column, so that the Y track ends
+# at M2, and M2 joins the Y group to the X group.
 HALF_DEVICES = (
-    ("M2", "nfetlvt", 4, 16, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
-    ("M1", "nfetlvt", 5, 10, 0.15, "Y", "G", "VSS", "VSS"),
-    ("M5", "nfet", 18, 144, 1, "X", "NB", "VSS", "VSS"),
-    ("M3", "pfet", 1, 4, 1, "X", "PB", "VDD", "VDD"),
     ("M6", "pfet", 1, 3.2, 1, "G", "PB", "VDD", "VDD"),
-    ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),
+    ("M1", "nfetlvt", 5, 10, 0.15, "Y", "G", "VSS", "VSS"),
     ("M7", "pfet", 12, 24, 0.5, "Y", "PT", "VDD", "VDD"),
+    ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),
+    ("M2", "nfetlvt", 4, 16, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
+    ("M3", "pfet", 1, 4, 1, "X", "PB", "VDD", "VDD"),
+    ("M5", "nfet", 18, 144, 1, "X", "NB", "VSS", "VSS"),
 )
-HALF_TRACKS = ("G", "VSS", "X", "VDD", "Y", "PB", "NB", "PT")  # G and X, X and Y kept apart by supplies
+# Y lowest, so that its many drain risers cross no track, and X next. The Y track
+# ends where the X track begins, so neither crosses the other. None leaves a track free.
+HALF_TRACKS = ("Y", None, "X", None, None, "VSS", "VDD", "PB", "NB", "PT")
+# G has no track. A met2 line drops from M6's drain to the G heads of RF and RLS,
+# and M1's gate contact joins it across the gap between the two, because every
+# fF on G lowers the frequency several times more than one on X or Y.
+HALF_WIRED = ("G",)
 HALF_PORTS = ("VDD", "VSS", "PB", "NB", "PT", "X", "Y")
 HALF_RF_Y = -5.0                 # dummy Rf; keeps the two halves' deep n-wells 6.3 um apart
 # res_high_po under the row: left end, right end, length, x, y, riser inset from each end.
+# A wired net for x puts the left end one inset left of that net's line, so that
+# the G heads of RF and RLS sit right under the G line.
 # RF lies at the edge that faces the other half's RF, its dummy between it and RLS.
 HALF_RESISTORS = (
-    ("G", "X", 17.0, 1.0, HALF_RF_Y - RES_PITCH, 0.5),           # RF
-    ("VSS", "VSS", 17.0, 1.0, HALF_RF_Y, 1.6),                   # dummy of RF
-    ("G", "VDD", 68.0, 3.0, HALF_RF_Y + RES_PITCH, 0.5),         # RLS
+    ("G", "X", 17.0, "G", HALF_RF_Y - RES_PITCH, 0.5),           # RF
+    ("VSS", "VSS", 17.0, "G", HALF_RF_Y, 1.9),                   # dummy of RF
+    ("G", "VDD", 68.0, "G", HALF_RF_Y + RES_PITCH, 0.5),         # RLS
 )
-HALF_MIMS = (("X", 12, 3), ("Y", 5, 2))   # unit arrays: top net, columns, rows
+RES_HEAD_INSET = 0.5
+# RF's X end is carried in met2 over RLS to M2's left edge before it rises, to
+# keep the X track and its riser off the Y devices.
+HALF_RES_DETOUR = {"X": "M2"}
+# Fixed unit arrays: top net, units, rows, and the device that the array sits above.
+# A count that fills no whole row leaves the last row short, and zero draws nothing.
+HALF_MIMS = (("X", 20, 2, "M2"), ("Y", 0, 1, "M7"))
+HALF_MIM_RING = True            # matches the edge units to the banks'; costs X about 2.6 fF
+HALF_LOCAL = ("X",)             # reached from the X bank above, not from the core's column
 
 # CROSS-COUPLED PAIR, left to right (lucai_pair)
 # MA and MB alternate finger by finger, ABBA, with a shorted finger at each end.
@@ -69,20 +97,28 @@ PAIR_DEVICES = (
     ("MR", "nfet", 1, 4, 0.5, "TR", "TG", "VSS", "VSS"),    # one tail finger
     ("MT", "nfet", 24, 96, 0.5, "T", "TG", "VSS", "VSS"),
     ("MS", "nfet", 4, 8, 0.15, "S", "EN", "T", "VSS"),
-    PAIR_DUMMY, *([PAIR_A, PAIR_B, PAIR_B, PAIR_A] * 3), PAIR_A, PAIR_B, PAIR_DUMMY,
+    PAIR_DUMMY, "chain", PAIR_DUMMY,
 )
-PAIR_TRACKS = ("S", "YP", "VSS", "YN", "T", "TR", "PT", "TG", "EN", "VDD")  # VSS between YP and YN
+# The chain shares one diffusion. Turned end for end with A and B swapped, it is
+# the same row.
+PAIR_CHAIN = (PAIR_A, PAIR_B, PAIR_B, PAIR_A) * 3 + (PAIR_A, PAIR_B)
+# YN is the lowest track over the chain and YP runs under it, each net on its own side
+PAIR_TRACKS = ("YN", None, None, "S", "VSS", "T", "TR", "PT", "TG", "EN", "VDD")
+PAIR_UNDER = 1.3                # YP track's top below the chain's diffusion
 PAIR_PORTS = ("YP", "YN", "VSS", "VDD", "TG", "EN", "PT")
 
-# CORE (lucai_core): a met3 line a net in a column between the pair and the halves
+# CORE (lucai_core): a met3 line a net in a column between the pair and the halves.
+# The Y banks sit left of the column beside the pair, the X banks beyond the halves.
 CORE_PORTS = ("VDD", "VSS", "PB", "NB", "EN", "TG", "B0", "B1", "B2", "B3", "B4", "XP", "XN", "YP", "YN")
-CORE_LINES = ("VSS", "XP", "VDD", "XN", "PB", "YP", "NB", "YN", "PT", "EN", "TG",
+# YP and YN come first, nearest the pair and the Y banks. They share no height, so
+# they do not couple.
+CORE_LINES = ("YP", "YN", None, "VSS", "PT", "EN", "TG", "PB", "NB", "VDD",
               "B0", "B1", "B2", "B3", "B4")
 CORE_LINE_PITCH = 0.8
 CORE_GAP = 2.5                  # between the column and the blocks either side
 CORE_RF_GAP = 0.48              # between the two Rf, as the kit spaces a matched pair
-CORE_BANK_GAP = 4.0             # between a half's MIMs and its banks, room for two met4 lines
-CORE_BANK_SPACE = 2.0           # between an X bank and its Y bank
+CORE_BANK_GAP = 4.0             # between a half's MIMs and its X bank, room for a met4 line
+CORE_PAIR_GAP = 3.0             # between the pair and a Y bank
 
 # MOSFET FINGER (um), copied from the kit's device generator
 FINGER_PITCH = 0.48
@@ -95,6 +131,7 @@ M1_STRIP = 0.23
 ROW_GAP = 0.4                   # between a block's diffusion and its neighbour's risers
 TRACK_WIDTH = 0.3
 TRACK_STEP = 0.6
+TRACK_CLEAR = 1.0               # from the tallest diffusion's top to the first track
 TAP = (-0.85, -0.45)            # tap diffusion under the row
 NWELL_MARGIN = 0.25
 RING_INSIDE = 1.03              # nwell ring overlap of the deep n-well (nwell.6)
@@ -163,8 +200,9 @@ class Cell:
 
 
 # MOSFET
-def mosfet(cell, x0, y0, fingers, width, length, kind="nfet"):
-    """Draws a row of fingers from the diffusion's lower left corner.
+def mosfet(cell, x0, y0, fingers, width, length, kind="nfet", bare=(), ends=()):
+    """Draws a row of fingers from the diffusion's lower left corner. Contacts
+    whose index is in bare get no met1, those in ends met1 at the top end only.
 
     Returns the x centres of the source and drain contacts, left to right,
     and the x span of the gates. Even contacts are sources.
@@ -183,24 +221,42 @@ def mosfet(cell, x0, y0, fingers, width, length, kind="nfet"):
         cell.rect("poly", gx, y0 + width, gx + length, y0 + width + 0.13)
 
     centres = [x0 + SD_END - 0.08 - CONTACT / 2 + i * pitch for i in range(fingers + 1)]
-    for xc in centres:
+    for index, xc in enumerate(centres):
         cell.rect(contact, xc - CONTACT / 2, y0 + CONTACT_END, xc + CONTACT / 2, y0 + width - CONTACT_END)
         cell.rect("li", xc - CONTACT / 2, y0 + CONTACT_END - 0.08, xc + CONTACT / 2, y0 + width - CONTACT_END + 0.08)
-        cell.rect("mcon", xc - CONTACT / 2, y0 + CONTACT_END, xc + CONTACT / 2, y0 + width - CONTACT_END)
-        cell.rect("m1", xc - M1_STRIP / 2, y0, xc + M1_STRIP / 2, y0 + width)
+        if index in ends:
+            bottom = y0 + width - CONTACT_END - CONTACT
+            cell.rect("mcon", xc - CONTACT / 2, bottom, xc + CONTACT / 2, y0 + width - CONTACT_END)
+            cell.rect("m1", xc - M1_STRIP / 2, bottom - 0.06, xc + M1_STRIP / 2, y0 + width)
+        elif index not in bare:
+            cell.rect("mcon", xc - CONTACT / 2, y0 + CONTACT_END, xc + CONTACT / 2, y0 + width - CONTACT_END)
+            cell.rect("m1", xc - M1_STRIP / 2, y0, xc + M1_STRIP / 2, y0 + width)
     return centres, gates
 
 
 # TUNING BANK
 def bank_positions(units_per_bit, columns):
-    """Spreads each bit's units about the array centre in mirrored pairs.
+    """Gives the largest bits whole outer columns in mirrored pairs, then
+    spreads the other units about the array centre in mirrored pairs.
 
     Returns the grid as rows of bit numbers, with None for a spare unit.
     """
     total = sum(units_per_bit)
     rows = -(-total // columns)
+    grid = [[None] * columns for _ in range(rows)]
+
+    # whole outer columns to the largest bits in mirrored pairs
+    counts = list(units_per_bit)
+    left, right = 0, columns - 1
+    for bit in reversed(range(len(counts))):
+        while counts[bit] >= 2 * rows and right - left > 1:
+            for row in range(rows):
+                grid[row][left] = grid[row][right] = bit
+            counts[bit] -= 2 * rows
+            left, right = left + 1, right - 1
+
     centre_x, centre_y = (columns - 1) / 2, (rows - 1) / 2
-    places = sorted(((c, r) for r in range(rows) for c in range(columns)),
+    places = sorted(((c, r) for r in range(rows) for c in range(left, right + 1)),
                     key=lambda p: ((p[0] - centre_x) ** 2 + (p[1] - centre_y) ** 2, p[1], p[0]))
     pairs, seen = [], set()
     for place in places:
@@ -211,9 +267,8 @@ def bank_positions(units_per_bit, columns):
         pairs.append((place, mirror))
 
     queue = [place for pair in pairs for place in pair]
-    grid = [[None] * columns for _ in range(rows)]
     spare = []
-    for bit, count in enumerate(units_per_bit):
+    for bit, count in enumerate(counts):
         taken = []
         if count % 2 and spare:
             taken.append(spare.pop(0))
@@ -229,29 +284,62 @@ def bank_positions(units_per_bit, columns):
     return grid
 
 
-def mim_unit(cell, x, y, tab_via=None, short=False):
+def mim_unit(cell, x, y, tab_via=None, short=False, strap=None, flip=False):
     """One unit with its plate's lower left corner at (x, y).
 
-    tab_via is the x offset of a via2 in the tab, from the unit's centre.
-    A shorted unit ties its top plate to its own met3 through a via3 in the tab.
+    Every met4 over the bottom plate couples to it, so the top plate is reached
+    through one small contact at its top edge and a stub into the gap where the
+    strap (its lower and upper y) runs. A turned-over unit has its contact at
+    the bottom and its tab on top. tab_via is the x offset of a via2 in the tab,
+    from the unit's centre. A shorted unit ties its top plate to its own met3
+    through a via3 in the tab.
     """
     side, centre = MIM_SIDE, x + MIM_SIDE / 2
+    half_contact = MIM_CONTACT / 2
+
+    def span(low, high):
+        return (y + side - high, y + side - low) if flip else (y + low, y + high)
+
+    contact = span(side - MIM_CONTACT_INSET - MIM_CONTACT, side - MIM_CONTACT_INSET)
     cell.rect("mimcap", x, y, x + side, y + side)
-    cell.rect("mimcc", x + MIM_CONTACT, y + MIM_CONTACT, x + side - MIM_CONTACT, y + side - MIM_CONTACT)
-    cell.rect("m4", x + MIM_CONTACT - 0.005, y + MIM_CONTACT - 0.005,
-              x + side - MIM_CONTACT + 0.005, y + side - MIM_CONTACT + 0.005)
-    cell.rect("m3", x - MIM_PLATE, y - MIM_TAB, x + side + MIM_PLATE, y + side + MIM_PLATE)
+    cell.rect("mimcc", centre - half_contact, contact[0], centre + half_contact, contact[1])
+    pad = [contact[0] - 0.005, contact[1] + 0.005]
+    if strap is not None:
+        if flip:
+            pad[0] = strap[1] - 0.01
+        else:
+            pad[1] = strap[0] + 0.01
+    cell.rect("m4", centre - half_contact - 0.005, pad[0], centre + half_contact + 0.005, pad[1])
+    plate = span(-MIM_TAB, side + MIM_PLATE)
+    cell.rect("m3", x - MIM_PLATE, plate[0], x + side + MIM_PLATE, plate[1])
     if tab_via is not None:
-        vx = centre + tab_via
-        cell.rect("via2", vx - 0.14, y - 0.38, vx + 0.14, y - 0.10)
+        vx, via = centre + tab_via, span(-0.38, -0.10)
+        cell.rect("via2", vx - 0.14, via[0], vx + 0.14, via[1])
     if short:
-        cell.rect("via3", centre + 0.34, y - 0.40, centre + 0.66, y - 0.08)
-        cell.rect("m4", centre + 0.30, y - 0.405, centre + 0.70, y + MIM_CONTACT)
+        via = span(-0.40, -0.08)
+        cell.rect("via3", centre + 0.34, via[0], centre + 0.66, via[1])
+        tie = span(-0.405, side - MIM_CONTACT_INSET - MIM_CONTACT)
+        cell.rect("m4", centre - half_contact - 0.005, tie[0], centre + 0.70, tie[1])
 
 
-def bank(name, units_per_bit, columns=BANK_COLUMNS, cell=None, lines_from=None, lines_below=0.0):
-    """With lines_from, the ports also run out in met2 lines below the bank to that x,
-    lines_below further down than the bank's own edge."""
+def mim_rows(rows, row_y):
+    """Straps and turns of a column of rows. Rows meet in pairs at one strap
+    between them, the upper one turned over, which halves the strap length
+    that every unit carries. Returns a (strap, flip) for each row."""
+    placing = []
+    for r in range(rows):
+        lower = r - r % 2
+        if lower + 1 < rows:
+            gap = (row_y(lower) + MIM_SIDE + MIM_PLATE, row_y(lower + 1) - MIM_PLATE)
+        else:
+            gap = (row_y(r) + MIM_SIDE + MIM_PLATE, row_y(r) + MIM_PITCH_Y - MIM_TAB)
+        middle = sum(gap) / 2
+        placing.append(((middle - MIM_STRAP / 2, middle + MIM_STRAP / 2), r % 2 == 1))
+    return placing
+
+
+def bank(name, units_per_bit, columns=BANK_COLUMNS, cell=None, lines_from=None):
+    """With lines_from, the ports also run out in met2 lines below the bank to that x."""
     cell = cell or Cell(name)
     grid = bank_positions(units_per_bit, columns)
     rows = len(grid)
@@ -283,52 +371,95 @@ def bank(name, units_per_bit, columns=BANK_COLUMNS, cell=None, lines_from=None, 
     def boundary(index):
         return centre_x(index) + pitch_x / 2
 
+    # A column's tracks spread over the tab, with a VSS shield between two
+    # neighbours, because a switch node left floating sees every other bit.
+    offsets = {}
+    for column in range(1, columns + 1):
+        present = sorted({grid[row][column - 1] for row in range(rows)} - {None})
+        for index, bit in enumerate(present):
+            offsets[column, bit] = 0.0 if len(present) == 1 else TRACK_SPAN * (2 * index / (len(present) - 1) - 1)
+
     width = (columns + 2) * pitch_x
 
     # CAPACITOR ARRAY
+    placing = [((None, None), False)] + mim_rows(rows, lambda r: unit_y(r + 1)) + [((None, None), False)]
     for row in range(rows + 2):
+        strap, flip = placing[row]
         for column in range(columns + 2):
             ring = row in (0, rows + 1) or column in (0, columns + 1)
             bit = None if ring else grid[row - 1][column - 1]
             x, y = unit_x(column), unit_y(row)
             if ring:
                 via = track(0) if (row, column) == (0, 0) else None
-                mim_unit(cell, x, y, tab_via=via, short=True)
+                mim_unit(cell, x, y, tab_via=via, short=True, flip=flip)
             elif bit is None:
-                mim_unit(cell, x, y, short=True)
+                mim_unit(cell, x, y, short=True, strap=strap, flip=flip)
             else:
-                mim_unit(cell, x, y, tab_via=track(bit))
+                mim_unit(cell, x, y, tab_via=offsets[column, bit], strap=strap, flip=flip)
 
-    # dummy ring plates joined in met3
+    # Dummy ring plates joined in met3. The top row leaves out the join under
+    # the N spine, since each part still meets a side column.
     top_row = rows + 1
+    spine_column = columns - 1
     for column in range(columns + 1):
         for row in (0, top_row):
+            if (row, column) == (top_row, spine_column):
+                continue
             x, y = unit_x(column), unit_y(row)
             cell.rect("m3", x + MIM_SIDE, y - MIM_TAB, x + pitch_x - MIM_PLATE, y + MIM_SIDE + MIM_PLATE)
     for row in range(rows + 1):
+        lower = unit_y(row) + MIM_SIDE + (MIM_TAB if placing[row][1] else MIM_PLATE)
+        upper = unit_y(row + 1) - (MIM_PLATE if placing[row + 1][1] else MIM_TAB)
         for column in (0, columns + 1):
-            x, y = unit_x(column), unit_y(row)
-            cell.rect("m3", x - MIM_PLATE, y + MIM_SIDE, x + MIM_SIDE + MIM_PLATE, y + pitch_y - MIM_TAB)
+            x = unit_x(column)
+            cell.rect("m3", x - MIM_PLATE, lower - 0.01, x + MIM_SIDE + MIM_PLATE, upper + 0.01)
 
-    # top plates: one met4 strap a row and a spine to the N pin
-    for row in range(1, rows + 1):
-        yc = unit_y(row) + MIM_SIDE / 2
-        cell.rect("m4", centre_x(1), yc - MIM_STRAP / 2, centre_x(columns), yc + MIM_STRAP / 2)
-    spine_x = boundary(columns // 2)
+    # top plates: met4 straps between the rows and a spine to the N pin
+    straps = sorted({strap for strap, _ in placing[1:-1]})
+    spine_x = boundary(spine_column)
+    for low, high in straps:
+        cell.rect("m4", centre_x(1) - 0.205, low, max(spine_x + 0.2, centre_x(columns) + 0.205), high)
     top = unit_y(top_row) + MIM_SIDE + MIM_PLATE
-    cell.rect("m4", spine_x - 0.5, unit_y(1), spine_x + 0.5, top)
-    cell.pin("N", "m4", spine_x - 0.5, top - 1.0, spine_x + 0.5, top, port=1)
+    cell.rect("m4", spine_x - 0.2, straps[0][0], spine_x + 0.2, top)
+    cell.pin("N", "m4", spine_x - 0.2, top - 1.0, spine_x + 0.2, top, port=1)
 
-    # met2 tracks from each unit's tab to its bit bus
+    # met2 from the bit bus to the bottom dummy row, met1 on up the column,
+    # because met2 under a foreign plate couples nearly three times as much
+    drop_y = unit_y(0) + 0.6
+
+    def via_stack_m1(x, y):
+        cell.rect("m2", x - 0.18, y - 0.23, x + 0.18, y + 0.23)
+        cell.rect("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+        cell.rect("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
     for column in range(1, columns + 1):
+        tops = []
         for bit in range(bits):
             members = [row for row in range(rows) if grid[row][column - 1] == bit]
             if not members:
                 continue
-            x = centre_x(column) + track(bit)
-            y_top = unit_y(max(members) + 1) - 0.04
-            cell.rect("m2", x - 0.14, bus_y[bit] - 0.05, x + 0.14, y_top)
+            x = centre_x(column) + offsets[column, bit]
+            y_top = unit_y(max(members) + 1) + (MIM_SIDE + 0.44 if placing[max(members) + 1][1] else -0.04)
+            cell.rect("m2", x - 0.14, bus_y[bit] - 0.05, x + 0.14, bus_y[bit] + BUS_WIDTH + 0.05)
+            cell.rect("m2", x - 0.07, bus_y[bit], x + 0.07, drop_y)
             cell.rect("via1", x - 0.13, bus_y[bit] + 0.02, x + 0.13, bus_y[bit] + 0.28)
+            via_stack_m1(x, drop_y)
+            cell.rect("m1", x - 0.07, drop_y, x + 0.07, y_top)
+            for row in members:
+                y, flip = unit_y(row + 1), placing[row + 1][1]
+                middle = y + MIM_SIDE + 0.24 if flip else y - 0.24
+                via_stack_m1(x, middle)
+            tops.append((x, y_top))
+
+        # shields from the dummy row's tab, which is on VSS
+        tops.sort()
+        for (x1, top1), (x2, top2) in zip(tops, tops[1:]):
+            xs = (x1 + x2) / 2
+            cell.rect("m2", xs - 0.15, unit_y(0) - 0.45, xs + 0.15, unit_y(0) - 0.03)
+            cell.rect("via2", xs - 0.14, unit_y(0) - 0.38, xs + 0.14, unit_y(0) - 0.10)
+            cell.rect("via1", xs - 0.13, unit_y(0) - 0.37, xs + 0.13, unit_y(0) - 0.11)
+            cell.rect("m1", xs - 0.16, unit_y(0) - 0.40, xs + 0.16, unit_y(0) - 0.08)
+            cell.rect("m1", xs - 0.07, unit_y(0) - 0.24, xs + 0.07, max(top1, top2))
 
     # dummy ring to VSS
     ring_x = centre_x(0) + track(0)
@@ -340,20 +471,32 @@ def bank(name, units_per_bit, columns=BANK_COLUMNS, cell=None, lines_from=None, 
     for column in range(1, columns + 1):
         for bit in range(bits):
             if any(grid[row][column - 1] == bit for row in range(rows)):
-                x = centre_x(column) + track(bit)
+                x = centre_x(column) + offsets[column, bit]
                 span = bus_span[bit]
                 span[0] = x if span[0] is None else min(span[0], x)
                 span[1] = x if span[1] is None else max(span[1], x)
 
+    # Each switch goes as near its tracks as it can without its stub crossing
+    # a lower bus, since a crossing couples two switch nodes.
     ptap_gaps = []
-    index, right_end = 0, ring_x + 0.6
+    taken, right_end = [], ring_x + 0.6
     for bit, (fingers, finger_w) in enumerate(switches):
-        while boundary(index) - 0.625 - 0.63 < right_end + 0.4:
-            index += 1
+        length = 2 * SD_END + 0.15 + (fingers - 1) * FINGER_PITCH
+        choices = []
+        for index in range(columns + 2 + 4 * bits):
+            stub_x = boundary(index)
+            left, right = stub_x - 0.625 - 0.63 - 0.4, stub_x - 0.625 + length + 0.4
+            if left < ring_x + 1.0 or any(left < b and a < right for a, b in taken):
+                continue
+            crossings = sum(bus_span[lower][0] - 0.5 < stub_x < bus_span[lower][1] + 0.5 for lower in range(bit))
+            low, high = bus_span[bit]
+            choices.append((crossings, max(low - stub_x, stub_x - high, 0), index))
+        index = min(choices)[2]
         stub_x = boundary(index)
         x0 = stub_x - 0.625
         centres, gates = mosfet(cell, x0, device_y, fingers, finger_w, 0.15, "nfet")
-        right_end = x0 + 2 * SD_END + 0.15 + (fingers - 1) * FINGER_PITCH
+        taken.append((x0 - 0.63, x0 + length))
+        right_end = max(right_end, x0 + length)
 
         # gate fingers to a poly bar, contact at the left into li down to the pad
         for gx1, gx2 in gates:
@@ -376,21 +519,29 @@ def bank(name, units_per_bit, columns=BANK_COLUMNS, cell=None, lines_from=None, 
                 cell.rect("m1", xc - 0.16, drain_bar[0] + 0.02, xc + 0.16, drain_bar[1] - 0.02)
         drains = centres[1::2]
         cell.rect("m2", min(drains) - 0.16, drain_bar[0], max(drains) + 0.16, drain_bar[1])
-        cell.rect("m2", stub_x - 0.15, drain_bar[0], stub_x + 0.15, bus_y[bit] + BUS_WIDTH + 0.05)
+        cell.rect("m2", stub_x - 0.07, drain_bar[0], stub_x + 0.07, bus_y[bit])
+        cell.rect("m2", stub_x - 0.15, bus_y[bit] - 0.05, stub_x + 0.15, bus_y[bit] + BUS_WIDTH + 0.05)
         cell.rect("via1", stub_x - 0.13, bus_y[bit] + 0.02, stub_x + 0.13, bus_y[bit] + 0.28)
         span = bus_span[bit]
         span[0], span[1] = min(span[0], stub_x), max(span[1], stub_x)
-        index += 1
 
     for bit, (x1, x2) in enumerate(bus_span):
         cell.rect("m1", x1 - 0.2, bus_y[bit], x2 + 0.2, bus_y[bit] + BUS_WIDTH)
+
+    # VSS lines between the buses, tied to the dummy ring's drop
+    for bit in range(bits - 1):
+        y = bus_y[bit] + (BUS_PITCH + BUS_WIDTH) / 2
+        right = max(bus_span[bit][1], bus_span[bit + 1][1]) + 0.2
+        cell.rect("m1", ring_x - 0.16, y - 0.07, right, y + 0.07)
+        cell.rect("m1", ring_x - 0.16, y - 0.16, ring_x + 0.16, y + 0.16)
+        cell.rect("via1", ring_x - 0.13, y - 0.13, ring_x + 0.13, y + 0.13)
 
     # SUBSTRATE TAP AND VSS
     width = max(width, right_end + 0.6)
     cell.rect("m1", ring_x - 0.3, vss_bottom, width - 0.3, vss_top)
     cell.pin("VSS", "m1", ring_x - 0.3, vss_bottom, ring_x + 0.3, vss_top, port=2)
     cell.rect("psubdiff", ring_x + 0.3, vss_bottom + 0.05, width - 0.4, vss_top - 0.05)
-    edges = [ring_x + 0.45] + [x for gap in ptap_gaps for x in gap] + [width - 0.55]
+    edges = [ring_x + 0.45] + [x for gap in sorted(ptap_gaps) for x in gap] + [width - 0.55]
     for x1, x2 in zip(edges[0::2], edges[1::2]):
         if x2 - x1 < 0.5:
             continue
@@ -404,10 +555,11 @@ def bank(name, units_per_bit, columns=BANK_COLUMNS, cell=None, lines_from=None, 
             x0 = gap_left + 0.9
             pads[f"B{bit}"] = (x0 - 0.58, x0 - 0.35, pad_top)
         for index, (net, (x1, x2, y_top)) in enumerate(pads.items()):
-            y_line = -0.8 - lines_below - index * BUS_PITCH
-            cell.rect("m2", lines_from, y_line, width, y_line + BUS_WIDTH)
-            cell.pin("LINE_" + net, "m2", lines_from, y_line, width, y_line + BUS_WIDTH)
+            y_line = -0.8 - index * BUS_PITCH
             xc = (x1 + x2) / 2
+            xa, xb = min(lines_from, xc - 0.2), max(lines_from, xc + 0.2)
+            cell.rect("m2", xa, y_line, xb, y_line + BUS_WIDTH)
+            cell.pin("LINE_" + net, "m2", xa, y_line, xb, y_line + BUS_WIDTH)
             cell.rect("m1", x1, y_line + 0.02, x2, y_top - 0.05)
             cell.rect("via1", xc - 0.13, y_line + 0.02, xc + 0.13, y_line + 0.28)
             cell.rect("m1", xc - 0.16, y_line + 0.02, xc + 0.16, y_line + 0.28)
@@ -419,10 +571,11 @@ def bank(name, units_per_bit, columns=BANK_COLUMNS, cell=None, lines_from=None, 
 # A leaf cell is one row of transistors over taps, with one met2 track a net
 # above the row. Every source, drain, gate and tap rises in met1 to its track.
 class Row:
-    def __init__(self, cell, nets, tallest):
+    def __init__(self, cell, nets, tallest, wired=()):
         self.cell = cell
+        self.wired = {net: [] for net in wired}     # net: (x, y) of its contacts, joined by the caller
         self.tallest = tallest
-        track_base = tallest + 1.5
+        track_base = tallest + TRACK_CLEAR
         self.nets = list(nets)
         self.track_base = track_base
         self.x = 0.0
@@ -430,9 +583,22 @@ class Row:
         self.well_start = None
         self.last_kind, self.last_y0 = None, None
         self.taps = []              # (x, net) of met3 drops onto a track
+        self.spans = {}             # device name: (left, right)
+        self.m3 = []                # (net, box) of met3 drops
 
     def track_y(self, net):
         return self.track_base + self.nets.index(net) * TRACK_STEP
+
+    def m3_clear(self, x, half_width, y1, y2, net):
+        box = (x - half_width, min(y1, y2), x + half_width, max(y1, y2))
+        return all(other == net or box[2] + 0.3 <= seen[0] or seen[2] + 0.3 <= box[0] or
+                   box[3] + 0.3 <= seen[1] or seen[3] + 0.3 <= box[1] for other, seen in self.m3)
+
+    def m3_vertical(self, x, half_width, y1, y2, net):
+        """A met3 drop onto the tracks, refused where it would meet another net's."""
+        assert self.m3_clear(x, half_width, y1, y2, net), f"met3 of {net} meets another net at x {x:.2f}"
+        self.m3.append((net, (x - half_width, min(y1, y2), x + half_width, max(y1, y2))))
+        self.cell.rect("m3", x - half_width, min(y1, y2), x + half_width, max(y1, y2))
 
     def riser(self, x1, x2, y_bottom, net):
         self.risers.append((x1, x2, y_bottom, net))
@@ -467,8 +633,9 @@ class Row:
         self.x = outer[2]
         self.last_kind = None
 
-    def device(self, kind, fingers, width, length, drain, gate, source, body, isolated=False):
+    def device(self, kind, fingers, width, length, drain, gate, source, body, isolated=False, li_drain=False):
         cell = self.cell
+        tap_high = self.tallest - width + TAP[1]
         joined = self.last_kind is not None and self.last_kind[0] == kind[0] == "p"
         before = self.x
         if isolated:
@@ -484,7 +651,9 @@ class Row:
         self.last_kind, self.last_y0 = kind, y0
         start = self.x
         x0 = start + 1.2
-        centres, gates = mosfet(cell, x0, y0, fingers, width, length, kind)
+        tied = [i for i in range(fingers + 1) if (source if i % 2 == 0 else drain) == body]
+        drains = [i for i in range(1, fingers + 1, 2) if li_drain and i not in tied]
+        centres, gates = mosfet(cell, x0, y0, fingers, width, length, kind, bare=tied, ends=drains)
         end = centres[-1] + 0.145 + ROW_GAP
 
         # gates joined in poly above the row, contact at the left end
@@ -496,10 +665,22 @@ class Row:
         cell.rect("polycont", x0 - 0.55, bar[0] + 0.08, x0 - 0.38, bar[1] - 0.08)
         cell.rect("li", x0 - 0.55, bar[0], x0 - 0.38, bar[1])
         cell.rect("mcon", x0 - 0.55, bar[0] + 0.08, x0 - 0.38, bar[1] - 0.08)
-        self.riser(x0 - 0.58, x0 - 0.35, bar[0] + 0.02, gate)
+        if gate in self.wired:
+            self.wired[gate].append((x0 - 0.465, (bar[0] + bar[1]) / 2))
+        else:
+            self.riser(x0 - 0.58, x0 - 0.35, bar[0] + 0.02, gate)
 
+        # A source on the body net reaches the tap in li alone, because a met1
+        # strip there would couple to the drain strips beside it.
         for i, xc in enumerate(centres):
-            self.riser(xc - M1_STRIP / 2, xc + M1_STRIP / 2, y0, source if i % 2 == 0 else drain)
+            if i in tied:
+                cell.rect("li", xc - CONTACT / 2, tap_high - 0.125, xc + CONTACT / 2, y0)
+            elif i in drains:
+                self.riser(xc - M1_STRIP / 2, xc + M1_STRIP / 2, y0 + width - CONTACT_END - CONTACT - 0.06, drain)
+            elif (drain if i % 2 else source) in self.wired:
+                self.wired[drain if i % 2 else source].append((xc, y0 + width / 2))
+            else:
+                self.riser(xc - M1_STRIP / 2, xc + M1_STRIP / 2, y0, drain if i % 2 else source)
 
         # body tap under the device
         n_type = kind.startswith("n")
@@ -523,10 +704,66 @@ class Row:
             self.close_well()
         return centres
 
-    def finish(self, width=None, ports=(), side="left"):
+    def chain(self, fingers):
+        """Single fingers of two devices on one diffusion, each drain shared by
+        two fingers of one device. The first finger's drain net, which is the
+        other device's gate, leaves downwards, and the other net upwards. Every
+        source meets a met2 strap across the middle of the diffusion. Returns
+        the drops below, as (x, top), and the strap's box."""
+        cell = self.cell
+        _, kind, _, width, length, down, up, _, _ = fingers[0]
+        y0 = self.tallest - width
+        start = self.x + 0.8
+        x0 = start + 1.2
+        centres, gates = mosfet(cell, x0, y0, len(fingers), width, length, kind)
+        end = centres[-1] + 0.145 + ROW_GAP
+
+        # drains, and the gate contacts that sit where the drain leaves on the far side
+        top_bar, bottom_bar = (y0 + width + 0.25, y0 + width + 0.58), (y0 - 0.58, y0 - 0.25)
+        drops = []
+        for index in range(0, len(centres), 2):
+            xc = centres[index]
+            near = [f for f in (index - 1, index) if 0 <= f < len(fingers)]
+            drain = fingers[near[0]][5]
+            bar = bottom_bar if drain == up else top_bar
+            left = min(gates[f][0] for f in near)
+            right = max(gates[f][1] for f in near)
+            if len(near) == 1:
+                left, right = min(left, xc - 0.2), max(right, xc + 0.2)
+            cell.rect("poly", left, bar[0], right, bar[1])
+            for f in near:
+                gx1, gx2 = gates[f]
+                if bar is top_bar:
+                    cell.rect("poly", gx1, y0 + width, gx2, bar[0])
+                    cell.rect("poly", gx1, y0 - 0.13, gx2, y0)
+                else:
+                    cell.rect("poly", gx1, bar[1], gx2, y0)
+            cell.rect("polycont", xc - 0.085, bar[0] + 0.08, xc + 0.085, bar[1] - 0.08)
+            cell.rect("li", xc - 0.085, bar[0], xc + 0.085, bar[1])
+            cell.rect("mcon", xc - 0.085, bar[0] + 0.08, xc + 0.085, bar[1] - 0.08)
+            if drain == down:
+                self.riser(xc - M1_STRIP / 2, xc + M1_STRIP / 2, bar[0] + 0.02, up)
+                drops.append((xc, y0 + 0.01))
+            else:
+                self.riser(xc - M1_STRIP / 2, xc + M1_STRIP / 2, y0, up)
+                drops.append((xc, bar[1] - 0.02))
+
+        # sources onto the strap
+        strap = (y0 + width / 2 - 0.15, y0 + width / 2 + 0.15)
+        for xc in centres[1::2]:
+            cell.rect("via1", xc - 0.13, strap[0] + 0.02, xc + 0.13, strap[1] - 0.02)
+            cell.rect("m1", xc - 0.16, strap[0] + 0.02, xc + 0.16, strap[1] - 0.02)
+        cell.rect("m2", centres[0] - 0.16, strap[0], centres[-1] + 0.16, strap[1])
+
+        self.x = end
+        self.last_kind, self.last_y0 = kind, y0
+        return drops, (centres[0] - 0.16, strap[0], centres[-1] + 0.16, strap[1])
+
+    def finish(self, width=None, ports=(), side="left", local=()):
         """Draws the risers and the tracks. A track runs from the side that the
         cell is fed from only as far as its last connection, to keep the
-        resonator nodes short."""
+        resonator nodes short. A local net's track spans its connections only,
+        its port at the right end."""
         cell = self.cell
         width = self.x if width is None else width
         reach = {}
@@ -540,9 +777,14 @@ class Row:
             xc = (x1 + x2) / 2
             cell.rect("via1", xc - 0.13, yt + 0.02, xc + 0.13, yt + 0.28)
             cell.rect("m1", xc - 0.16, yt + 0.02, xc + 0.16, yt + 0.28)
-        for index, net in enumerate(self.nets):
+        for net in self.nets:
+            if net is None:
+                continue
             yt = self.track_y(net)
-            if side == "left":
+            if net in local:
+                x1, x2 = min(reach[net]) - 0.3, max(reach[net]) + 0.3
+                label = (x2 - 1.0, x2)
+            elif side == "left":
                 x1, x2 = -0.5, max(reach[net]) + 0.3
                 label = (x1, x1 + 1.0)
             else:
@@ -593,39 +835,56 @@ def track_via(cell, row, x, net):
 def m3_riser(cell, row, x, y, net):
     """From a met1 pad at (x, y) up over the row to a track."""
     via_stack(cell, x, y, "m3")
-    cell.rect("m3", x - 0.165, y - 0.165, x + 0.165, row.track_y(net) + TRACK_WIDTH / 2)
+    row.m3_vertical(x, 0.165, y - 0.165, row.track_y(net) + TRACK_WIDTH / 2, net)
     track_via(cell, row, x, net)
 
 
-def mim_array(cell, row, x, y, columns, rows, top, bottom):
-    """Unit MIMs, each on its own met3 plate so that the met4 straps cross no
-    met3 between units. The plates meet in met2 below the array. Returns the
+def mim_array(cell, row, x, y, count, rows, top, bottom, ring=False):
+    """Unit MIMs filled column by column, each on its own met3 plate. The plates
+    meet in met2 below the array, the top plates in a met4 spine left of it,
+    which is recorded as the pin TOP_SPINE. A ring of shorted units on the
+    bottom net encloses the array and fills a short last column. Returns the
     next free x."""
-    right = x + (columns - 1) * MIM_PITCH_X + MIM_SIDE
+    rows = min(rows, count)
+    columns = -(-count // rows)
+    edge = 1 if ring else 0
+    right = x + (columns + 2 * edge - 1) * MIM_PITCH_X + MIM_SIDE
     bar = (y - 2.0, y - 1.7)        # keeps the met3 drop 1.34 um from the plates (capm.11)
-    for c in range(columns):
+    placing = [(None, False)] * edge + mim_rows(rows, lambda r: y + (r + edge) * MIM_PITCH_Y) + [(None, False)] * edge
+    for c in range(columns + 2 * edge):
         xc = x + c * MIM_PITCH_X + MIM_SIDE / 2
-        for r in range(rows):
-            mim_unit(cell, x + c * MIM_PITCH_X, y + r * MIM_PITCH_Y, tab_via=0.0)
-        cell.rect("m2", xc - 0.14, bar[0], xc + 0.14, y + (rows - 1) * MIM_PITCH_Y - 0.04)
+        height = len(placing) if ring else min(rows, count - c * rows)
+        for r in range(height):
+            strap, flip = placing[r]
+            unit = (c - edge) * rows + r - edge
+            live = 0 <= c - edge < columns and 0 <= r - edge < rows and unit < count
+            mim_unit(cell, x + c * MIM_PITCH_X, y + r * MIM_PITCH_Y, tab_via=0.0,
+                     short=not live, strap=strap if live else None, flip=flip)
+        y_top = y + (height - 1) * MIM_PITCH_Y + (MIM_SIDE + 0.44 if placing[height - 1][1] else -0.04)
+        cell.rect("m2", xc - 0.14, bar[0], xc + 0.14, y_top)
     cell.rect("m2", x + MIM_SIDE / 2 - 0.14, bar[0], right - MIM_SIDE / 2 + 0.14, bar[1])
 
-    spine = right + 1.6
-    centres = [y + r * MIM_PITCH_Y + MIM_SIDE / 2 for r in range(rows)]
+    spine = x - 1.6
+    far = x + (columns + edge - 1) * MIM_PITCH_X + MIM_SIDE / 2 + 0.205
+    centres = sorted({(low + high) / 2 for (low, high), _ in placing[edge:len(placing) - edge]})
     for yc in centres:
-        cell.rect("m4", x + MIM_SIDE / 2, yc - MIM_STRAP / 2, spine + 0.4, yc + MIM_STRAP / 2)
-    cell.rect("m4", spine - 0.4, centres[0] - 0.4, spine + 0.4, centres[-1] + 0.4)
+        cell.rect("m4", spine - 0.2, yc - MIM_STRAP / 2, far, yc + MIM_STRAP / 2)
+    cell.rect("m4", spine - 0.2, centres[0] - 0.2, spine + 0.2, centres[-1] + 0.2)
+    cell.pin("TOP_SPINE", "m4", spine - 0.2, centres[0] - 0.2, spine + 0.2, centres[-1] + 0.2)
     cell.rect("via3", spine - 0.16, centres[0] - 0.16, spine + 0.16, centres[0] + 0.16)
-    cell.rect("m3", spine - 0.2, row.track_y(top), spine + 0.2, centres[0] + 0.2)
+    cell.rect("m4", spine - 0.2, centres[0] - 0.2, spine + 0.2, centres[0] + 0.2)
+    row.m3_vertical(spine, 0.2, row.track_y(top), centres[0] + 0.2, top)
     track_via(cell, row, spine, top)
 
-    drop = x + MIM_SIDE / 2
+    # bottom plates down at the rightmost column whose drop meets no other net
     yb = (bar[0] + bar[1]) / 2
+    drops = [x + c * MIM_PITCH_X + MIM_SIDE / 2 for c in reversed(range(columns))]
+    drop = next((d for d in drops if row.m3_clear(d, 0.165, row.track_y(bottom), yb + 0.165, bottom)), drops[0])
     cell.rect("via2", drop - 0.14, yb - 0.14, drop + 0.14, yb + 0.14)
     cell.rect("m2", drop - 0.185, bar[0], drop + 0.185, bar[1])
-    cell.rect("m3", drop - 0.165, row.track_y(bottom), drop + 0.165, yb + 0.165)
+    row.m3_vertical(drop, 0.165, row.track_y(bottom), yb + 0.165, bottom)
     track_via(cell, row, drop, bottom)
-    return spine + 3.0
+    return right + 3.0
 
 
 def draw_row(row, devices):
@@ -635,30 +894,66 @@ def draw_row(row, devices):
         elif entry == "end":
             row.close_well()
         else:
-            _, kind, fingers, total, length, drain, gate, source, body = entry
+            name, kind, fingers, total, length, drain, gate, source, body = entry
+            start = row.x
             row.device(kind, fingers, total / fingers, length, drain, gate, source, body,
-                       isolated=(body != "VSS" and kind.startswith("n") and row.well_start is None))
+                       isolated=(body != "VSS" and kind.startswith("n") and row.well_start is None),
+                       li_drain=(gate in BIAS_GATES and drain in RESONATOR_NETS))
+            row.spans[name] = (start, row.x)
 
 
 # RESONATOR HALF
 def half(name, cell=None):
     cell = cell or Cell(name)
-    row = Row(cell, HALF_TRACKS, max(entry[3] / entry[2] for entry in HALF_DEVICES))
+    row = Row(cell, HALF_TRACKS, max(entry[3] / entry[2] for entry in HALF_DEVICES), wired=HALF_WIRED)
     draw_row(row, HALF_DEVICES)
     width = row.x
 
+    # a wired net's line drops from its first contact in the row
+    lines = {}
+    for net, points in row.wired.items():
+        line_x = points[0][0]
+        lines[net] = line_x
+        for x, y in points[1:]:
+            cell.rect("m2", min(x, line_x) - 0.16, y - 0.16, max(x, line_x) + 0.16, y + 0.16)
+
     ends = []
     for first, second, length, x, y, inset in HALF_RESISTORS:
+        if isinstance(x, str):
+            x = lines[x] - RES_HEAD_INSET
         left, right = resistor(cell, x, y, length)
-        m3_riser(cell, row, x + inset, left[1], first)
-        m3_riser(cell, row, right[0] + RES_CONTACT / 2 - inset, right[1], second)
+        for net, xr, yr in ((first, x + inset, left[1]), (second, right[0] + RES_CONTACT / 2 - inset, right[1])):
+            if net in row.wired:
+                row.wired[net].append((xr, yr))
+            elif net in HALF_RES_DETOUR:
+                via_stack(cell, xr, yr, "m2")
+                y_route = HALF_RF_Y + RES_PITCH + RES_WIDTH + 0.6
+                x_rise = row.spans[HALF_RES_DETOUR[net]][0] - RES_HEAD_INSET
+                cell.rect("m2", xr - 0.16, min(yr, y_route) - 0.16, xr + 0.16, max(yr, y_route) + 0.16)
+                cell.rect("m2", min(xr, x_rise) - 0.16, y_route - 0.16, max(xr, x_rise) + 0.16, y_route + 0.16)
+                m3_riser(cell, row, x_rise, y_route, net)
+            else:
+                m3_riser(cell, row, xr, yr, net)
         ends.append(right[0] + RES_CONTACT / 2)
+    for net, points in row.wired.items():
+        ys = [y for _, y in points]
+        cell.rect("m2", lines[net] - 0.16, min(ys) - 0.16, lines[net] + 0.16, max(ys) + 0.16)
+        for x, y in points:
+            via_stack(cell, x, y, "m2")
 
     y_mim = row.track_y(HALF_TRACKS[-1]) + 3.0 + MIM_TAB
-    x_mim = HALF_RESISTORS[0][3] + 2 * RES_CONTACT + HALF_RESISTORS[0][2] + 3.0
-    for net, columns, rows in HALF_MIMS:
-        x_mim = mim_array(cell, row, x_mim, y_mim, columns, rows, net, "VSS")
-    row.finish(max([width, x_mim] + ends), ports=HALF_PORTS)
+    right = width
+    free = 0.0
+    for net, count, rows, above in sorted(HALF_MIMS, key=lambda entry: row.spans[entry[3]][0]):
+        if count:
+            x = max(row.spans[above][0] + 3.0, free)
+            free = mim_array(cell, row, x, y_mim, count, rows, net, "VSS", ring=HALF_MIM_RING) + 0.5
+            right = max(right, free)
+            if net in HALF_LOCAL:
+                cell.pins[net + "_SPINE"] = cell.pins.pop("TOP_SPINE")
+            else:
+                cell.pins.pop("TOP_SPINE")
+    row.finish(max([right] + ends), ports=HALF_PORTS, local=HALF_LOCAL)
     return cell
 
 
@@ -667,36 +962,78 @@ def pair(name, cell=None):
     cell = cell or Cell(name)
     devices = [entry for entry in PAIR_DEVICES if not isinstance(entry, str)]
     row = Row(cell, PAIR_TRACKS, max(entry[3] / entry[2] for entry in devices))
-    draw_row(row, PAIR_DEVICES)
-    row.finish(row.x, ports=PAIR_PORTS, side="right")
+    split = PAIR_DEVICES.index("chain")
+    draw_row(row, PAIR_DEVICES[:split])
+    drops, strap = row.chain(PAIR_CHAIN)
+    draw_row(row, PAIR_DEVICES[split + 1:])
+    width = row.x
+
+    # common source from the strap's left end up to its track
+    source_net = PAIR_CHAIN[0][7]
+    jog = strap[0] - 0.8
+    left, bottom, _, top = strap
+    cell.rect("m2", jog - 0.15, bottom, left + 0.01, top)
+    cell.rect("m2", jog - 0.15, bottom, jog + 0.15, row.track_y(source_net) + TRACK_WIDTH)
+    row.taps.append((jog, source_net))
+
+    # YP track under the chain
+    net = PAIR_CHAIN[0][5]
+    y_track = row.tallest - PAIR_CHAIN[0][3] - PAIR_UNDER
+    for xc, y_top in drops:
+        cell.rect("m1", xc - M1_STRIP / 2, y_track - TRACK_WIDTH + 0.02, xc + M1_STRIP / 2, y_top)
+        cell.rect("via1", xc - 0.13, y_track - TRACK_WIDTH + 0.02, xc + 0.13, y_track - 0.02)
+        cell.rect("m1", xc - 0.16, y_track - TRACK_WIDTH + 0.02, xc + 0.16, y_track - 0.02)
+    x1 = min(xc for xc, _ in drops) - 0.3
+    cell.rect("m2", x1, y_track - TRACK_WIDTH, width + 0.5, y_track)
+    cell.pin(net, "m2", x1, y_track - TRACK_WIDTH, width + 0.5, y_track)
+    if cell.labels:
+        cell.label(net, "m2", width - 0.5, y_track - TRACK_WIDTH, width + 0.5, y_track, PAIR_PORTS.index(net) + 1)
+    row.finish(width, ports=PAIR_PORTS, side="right")
     return cell
 
 
 # CORE
 def core(name, units_x, units_y):
     cell = Cell(name)
-    line_x = {net: CORE_LINE_PITCH * (index + 0.5) for index, net in enumerate(CORE_LINES)}
+    line_x = {net: CORE_LINE_PITCH * (index + 0.5) for index, net in enumerate(CORE_LINES) if net}
     column_right = CORE_LINE_PITCH * len(CORE_LINES)
     reach = []                  # (net, y) where a met2 line meets its column line
+    feeds = []                  # (net, x1, y1, x2, y2) of the met2 into the column
 
     def into_column(net, rect, from_left):
         layer, x1, y1, x2, y2 = rect
         cell.move(0.0, 0.0)
         xl, yc = line_x[net], (y1 + y2) / 2
-        if from_left:
-            cell.rect("m2", x2 - 0.1, y1, xl + 0.2, y2)
-        else:
-            cell.rect("m2", xl - 0.2, y1, x1 + 0.1, y2)
+        box = (x2 - 0.1, y1, xl + 0.2, y2) if from_left else (xl - 0.2, y1, x1 + 0.1, y2)
+        for other, *seen in feeds:
+            apart = box[2] + 0.14 <= seen[0] or seen[2] + 0.14 <= box[0] or \
+                box[3] + 0.14 <= seen[1] or seen[3] + 0.14 <= box[1]
+            assert other == net or apart, f"{net} meets {other} in met2"
+        feeds.append((net, *box))
+        cell.rect("m2", *box)
         cell.rect("via2", xl - 0.14, yc - 0.14, xl + 0.14, yc + 0.14)
         reach.append((net, yc))
 
-    # pair left of the column, its tracks centred on the centre line
+    def bank_to_column(net, sign):
+        """The N spine turned in met4 to its column line, beside the array's edge."""
+        spine = cell.pins.pop("N")[0]
+        cell.move(0.0, 0.0)
+        xs = (spine[1] + spine[3]) / 2
+        end = spine[2] if sign > 0 else spine[4]
+        y_line = end - sign * 1.0
+        cell.rect("m4", xs - 0.2, end, xs + 0.2, y_line)
+        cell.rect("m4", min(xs, line_x[net]) - 0.2, y_line - 0.2, max(xs, line_x[net]) + 0.2, y_line + 0.2)
+        cell.rect("via3", line_x[net] - 0.16, y_line - 0.16, line_x[net] + 0.16, y_line + 0.16)
+        reach.append((net, y_line))
+
+    # pair left of the column, turned over so that YP faces the P half, its
+    # YP and YN tracks equally far from the centre line
     probe = pair("probe")
     pair_right = probe.pins["VSS"][0][3]
-    tracks = [rect for net in PAIR_TRACKS for rect in probe.pins[net]]
-    pair_middle = (min(r[2] for r in tracks) + max(r[4] for r in tracks)) / 2
-    cell.move(-CORE_GAP - pair_right, -pair_middle)
+    pair_middle = sum((r[2] + r[4]) / 2 for net in ("YP", "YN") for r in probe.pins[net]) / 2
+    cell.move(-CORE_GAP - pair_right, pair_middle, flip=True)
     pair(name, cell)
+    pair_reach = max(abs(cell.bbox[1] - pair_middle), abs(cell.bbox[3] - pair_middle))
     for net in ("YP", "YN", "VSS", "VDD", "TG", "EN", "PT"):
         into_column(net, cell.pins.pop(net)[0], from_left=True)
     cell.pins.clear()
@@ -705,47 +1042,58 @@ def core(name, units_x, units_y):
     half_x = column_right + CORE_GAP + 0.5
     half_y = CORE_RF_GAP / 2 - (HALF_RF_Y - RES_PITCH)
     half_top = 0.0
+    spines = {}
     for side, flip in (("P", False), ("N", True)):
         cell.move(half_x, -half_y if flip else half_y, flip=flip)
         half(name, cell)
         half_top = max(half_top, cell.bbox[3] + half_y)
         for net in ("VSS", "VDD", "PB", "NB", "PT", "X", "Y"):
             rect = cell.pins.pop(net)[0]
-            target = net + side if net in ("X", "Y") else net
-            into_column(target, rect, from_left=False)
+            if net not in HALF_LOCAL:
+                into_column(net + side if net in ("X", "Y") else net, rect, from_left=False)
+        assert "X_SPINE" in cell.pins, "the X bank joins the X array, so X needs at least one unit"
+        spines[side] = cell.pins.pop("X_SPINE")[0]
         cell.pins.clear()
 
-    # banks beyond each half's MIMs, each N spine turned in met4 to its column line
+    # banks, P above the centre line and turned over, N below
     extent = {units_per_bit: bank("probe", units_per_bit).bbox for units_per_bit in (units_x, units_y)}
-    edge = half_top + CORE_BANK_GAP
+    probe = bank("probe", units_x)
+    bank_spine_x = (probe.pins["N"][0][1] + probe.pins["N"][0][3]) / 2
     for side, flip in (("P", True), ("N", False)):
         sign = 1 if flip else -1
-        x = half_x
-        for node, units_per_bit in (("X", units_x), ("Y", units_y)):
-            bank_left, _, bank_right, bank_top = extent[units_per_bit]
-            x -= bank_left
-            cell.move(x, sign * (edge + bank_top), flip=flip)
-            below = max(top for _, _, _, top in extent.values()) - bank_top
-            bank(name, units_per_bit, cell=cell, lines_from=-x, lines_below=below)
-            spine = cell.pins.pop("N")[0]
-            cell.move(0.0, 0.0)
-            xs = (spine[1] + spine[3]) / 2
-            end = spine[2] if flip else spine[4]
-            net = node + side
-            y_line = end - sign * (1.0 if node == "X" else 2.2)
-            cell.rect("m4", xs - 0.5, end, xs + 0.5, y_line - sign * 0.3)
-            cell.rect("m4", line_x[net] - 0.2, y_line - 0.3, xs + 0.5, y_line + 0.3)
-            cell.rect("via3", line_x[net] - 0.16, y_line - 0.16, line_x[net] + 0.16, y_line + 0.16)
-            reach.append((net, y_line))
-            x += bank_right + CORE_BANK_SPACE
+        # X bank with its spine over the half's X array spine, joined to it in met4
+        bank_top = extent[units_x][3]
+        _, x1, y1, x2, y2 = spines[side]
+        x = (x1 + x2) / 2 - bank_spine_x
+        cell.move(x, sign * (half_top + CORE_BANK_GAP + bank_top), flip=flip)
+        bank(name, units_x, cell=cell, lines_from=-x)
+        spine = cell.pins.pop("N")[0]
+        cell.move(0.0, 0.0)
+        end = spine[2] if flip else spine[4]
+        near = y2 if flip else y1
+        cell.rect("m4", x1, min(end, near), x2, max(end, near))
+        port = "X" + side
+        cell.label(port, "m4", x1, min(end, near), x2, max(end, near), port=CORE_PORTS.index(port) + 1)
         for net in ("VSS", "B0", "B1", "B2", "B3", "B4"):
             into_column(net, cell.pins.pop("LINE_" + net)[0], from_left=False)
         cell.pins.clear()
 
+        # Y bank left of the column, its array edge facing the pair
+        _, _, bank_right, bank_top = extent[units_y]
+        x = -CORE_GAP - bank_right
+        cell.move(x, sign * (pair_reach + CORE_PAIR_GAP + bank_top), flip=flip)
+        bank(name, units_y, cell=cell, lines_from=-x)
+        bank_to_column("Y" + side, sign)
+        for net in ("VSS", "B0", "B1", "B2", "B3", "B4"):
+            into_column(net, cell.pins.pop("LINE_" + net)[0], from_left=True)
+        cell.pins.clear()
+
     # column lines and the core's ports at their top ends
     cell.move(0.0, 0.0)
-    for net in CORE_LINES:
+    for net in filter(None, CORE_LINES):
         ys = [y for n, y in reach if n == net]
+        if not ys:
+            continue
         low, high = min(ys) - 0.4, max(ys) + 0.4
         cell.rect("m3", line_x[net] - 0.2, low, line_x[net] + 0.2, high)
         if net in CORE_PORTS:

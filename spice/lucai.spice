@@ -1,5 +1,5 @@
 * LUCAI top level
-.include "lucai_core.spice"
+* The deck includes lucai_core, schematic or extracted, ahead of this file.
 
 .subckt lucai VDD VSS REF EN RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CLK_OUT CK_OUT
 

@@ -66,11 +66,7 @@ C {lab_pin.sym} 1270 230 0 1 {name=l33 lab=Y}
 C {lab_pin.sym} 1270 200 0 1 {name=l34 lab=VDD}
 T {returns half the pair's tail} 1280 240 0 0 0.2 0.2 {}
 T {FIXED CAPACITANCE} -40 320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CX[35:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CX[19:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l35 lab=X}
 C {lab_pin.sym} 0 430 0 1 {name=l36 lab=VSS}
-T {36 units, sets the X share of the tuning} 30 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 400 0 0 {name=CY[9:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
-C {lab_pin.sym} 250 370 0 1 {name=l37 lab=Y}
-C {lab_pin.sym} 250 430 0 1 {name=l38 lab=VSS}
-T {10 units} 280 440 0 0 0.2 0.2 {}
+T {20 units, the drawn core adds about 55 fF of wiring here} 30 440 0 0 0.2 0.2 {}

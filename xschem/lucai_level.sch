@@ -45,44 +45,44 @@ C {lab_pin.sym} 480 200 0 0 {name=l18 lab=YCM}
 C {lab_pin.sym} 520 230 0 1 {name=l19 lab=SD}
 C {lab_pin.sym} 520 200 0 1 {name=l20 lab=VSS}
 T {reference, 1.125 times MAP plus MAN sets the level} 530 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 170 0 1 {name=l21 lab=SD}
+C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MD L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 770 170 0 1 {name=l21 lab=SE}
 C {lab_pin.sym} 730 200 0 0 {name=l22 lab=NB}
 C {lab_pin.sym} 770 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 770 200 0 1 {name=l24 lab=VSS}
-T {quarter unit, keeps the pair in weak inversion} 780 240 0 0 0.2 0.2 {}
+T {three quarters of a unit, triples the upward rate with no swing} 780 240 0 0 0.2 0.2 {}
 T {OUTPUT TO TG} -40 320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPA L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPA L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=DA}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=DA}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VDD}
-T {lvt loads leave the rectifier in saturation at 1.6 V} 30 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 400 0 0 {name=MPB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt loads leave the rectifier in saturation at 1.6 V, widths scaled with MD} 30 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 400 0 0 {name=MPB L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 370 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 230 400 0 0 {name=l30 lab=DB}
 C {lab_pin.sym} 270 430 0 1 {name=l31 lab=DB}
 C {lab_pin.sym} 270 400 0 1 {name=l32 lab=VDD}
 T {diode of the reference side, as MPA} 280 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MPO L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MPO L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l34 lab=DB}
 C {lab_pin.sym} 520 430 0 1 {name=l35 lab=TG}
 C {lab_pin.sym} 520 400 0 1 {name=l36 lab=VDD}
 T {charges TG while the swing is low} 530 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 400 0 0 {name=MPM L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 400 0 0 {name=MPM L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 370 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 730 400 0 0 {name=l38 lab=DA}
 C {lab_pin.sym} 770 430 0 1 {name=l39 lab=DM}
 C {lab_pin.sym} 770 400 0 1 {name=l40 lab=VDD}
 T {mirrors the rectifier side down to MNM} 780 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MNM L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MNM L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l41 lab=DM}
 C {lab_pin.sym} 980 400 0 0 {name=l42 lab=DM}
 C {lab_pin.sym} 1020 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 400 0 1 {name=l44 lab=VSS}
 T {diode of that mirror, same size as MNO} 1030 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MNO L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MNO L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 370 0 1 {name=l45 lab=TG}
 C {lab_pin.sym} 1230 400 0 0 {name=l46 lab=DM}
 C {lab_pin.sym} 1270 430 0 1 {name=l47 lab=VSS}
@@ -107,3 +107,19 @@ C {lab_pin.sym} 480 600 0 0 {name=l58 lab=EN}
 C {lab_pin.sym} 520 630 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 520 600 0 1 {name=l60 lab=VSS}
 T {enable inverter} 530 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=ME L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l61 lab=SD}
+C {lab_pin.sym} 980 200 0 0 {name=l62 lab=EN}
+C {lab_pin.sym} 1020 230 0 1 {name=l63 lab=SE}
+C {lab_pin.sym} 1020 200 0 1 {name=l64 lab=VSS}
+T {detector off with EN low, so nothing pulls TG off NB} 1030 240 0 0 0.2 0.2 {}
+T {LOOP FILTER} -40 720 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RI W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 770 0 1 {name=l65 lab=TG}
+C {lab_pin.sym} 0 830 0 1 {name=l66 lab=TC}
+C {lab_pin.sym} -20 800 0 0 {name=l67 lab=VSS}
+T {about 7.5 kohm, proportional path that cuts the start burst} 30 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 800 0 0 {name=CI model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 250 770 0 1 {name=l68 lab=TC}
+C {lab_pin.sym} 250 830 0 1 {name=l69 lab=VSS}
+T {0.8 pF integrating capacitor} 280 840 0 0 0.2 0.2 {}

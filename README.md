@@ -24,41 +24,44 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 
 ## Results
 
-Every figure below comes from the schematic in ngspice with the kit's models. The core is drawn and passes DRC and LVS, but its extraction is not yet used by signoff/lucai.toml (see Layout below).
-The figures come from the `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit a2f1b19 at 06:04 UTC (its spec/table.md); the margin samples' worst figures, which signoff does not print while three samples give none, were read from the same samples' post logs of that run and of the run at 04:53 UTC, which agree. The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
+Every figure below comes from ngspice with the kit's models, with the drawn core from its extraction (layout/lucai_layout.py, `make extracted`) and the bias, amplitude control, buffer and divider from their schematics, which are not drawn yet.
+The figures come from a whole `signoff run signoff/lucai.toml` of the working tree at 10:30 UTC on 24 December (its spec/table.md and the margin samples' post logs), with the circuit of the commit that follows it. The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| tune_code0 | > 660 MHz | 708.9 MHz | ss_hot | tune |
-| tune_code31 | < 540 MHz | 453.4 MHz | ff_cold | tune |
-| tune_step | at most 3% | 2.80% | ss_cold | tune |
-| startup_code0, startup_code31 | at most 200 ns | 4.0 and 5.0 ns | ss_cold | startup |
-| margin_gm_code0, margin_gm_code31 | at least 1.5, 40 samples | open: 1.81 and 1.32, and three samples stop oscillating after the start burst | ss_hot | margin |
-| margin_f_code0, margin_f_code31 | > 660 and < 540 MHz, 40 samples | open: 678.5 and 391.2 MHz, three samples without a figure | ss_hot | margin |
-| buffer_swing | at least 90% | 101.2% | ff_cold | buffer |
-| buffer_duty | 45 to 55% | 48.96 to 50.05% | ff_cold | buffer |
-| power | at most 5.2 mW | 3.06 mW (1.70 mA) | tt | power |
-| main_typical | at most 2% | 0.72% (code 12) | tt | trim |
+| tune_code0 | > 660 MHz | 722.0 MHz | ss_hot | tune |
+| tune_code31 | < 540 MHz | 469.2 MHz | ff_cold | tune |
+| tune_step | at most 3% | open: 3.88% (2.80% on the schematic core) | ss_cold | tune |
+| startup_code0, startup_code31 | at most 200 ns | 1.3 and 4.4 ns | ff_cold | startup |
+| margin_gm_code0, margin_gm_code31 | at least 1.5, 40 samples | open: 1.81 and 1.41, and sample 6 stops oscillating after the start burst | ss_hot | margin |
+| margin_f_code0, margin_f_code31 | > 660 and < 540 MHz, 40 samples | open: 692.3 and 422.3 MHz, sample 6 without a figure | ss_hot | margin |
+| buffer_swing | at least 90% | 101.3% | ff_cold | buffer |
+| buffer_duty | 45 to 55% | 49.04% | ss_cold | buffer |
+| power | at most 5.2 mW | 3.06 mW | tt | power |
+| main_typical | at most 2% | 0.04% | tt | trim |
 | bias_startup | at most 2 us | 1.04 us | ss_hot | bias |
-| cm_stability | at least 20 dB | 26.3 dB | ss_hot | stability |
-| level_stability | at most 150 ns | 14.1 ns | ff_cold | stability |
-| ac_agree_code0, ac_agree_code31 (project rows) | within 2% | +1.50% and -1.48% | ss_hot, ff_cold | margin |
-| g_res_code0, g_res_code31 (project rows) | > 0 mS | 0.710 and 0.860 mS | ss_cold, ff_cold | margin |
-| rf_q_gain (project row) | at least 1 | open at ss_hot (no inductive range with Rf shorted); 2.22 at ff_cold | ff_cold | rfq |
-| phase_noise (stretch) | at most -95 dBc/Hz | -70.7 dBc/Hz, Leeson estimate from .noise | ff_cold | pn |
+| cm_stability | at least 20 dB | 32.7 dB | ss_hot | stability |
+| level_stability | at most 150 ns | 14.4 ns | ff_cold | stability |
+| ac_agree_code0, ac_agree_code31 (project rows) | within 2% | +1.95% and -1.31% | ss_hot, ff_cold | margin |
+| g_res_code0, g_res_code31 (project rows) | > 0 mS | 0.584 and 0.719 mS | ss_cold, ff_cold | margin |
+| rf_q_gain (project row) | at least 1 | 2.64 | ff_cold | rfq |
+| tune_monotonic (project row) | no reversal | 0 | every corner | tune |
+| phase_noise (stretch) | at most -95 dBc/Hz | -73.1 dBc/Hz, Leeson estimate from .noise | ff_cold | pn |
 | cal_time, cal_error, model_agreement, main_every_corner, rtl_*, flow_* | | not built | | |
 
-The start-up figure is the time to the first peak above 90% of the settled swing. From the 0.5 mV kick the swing grows in a few nanoseconds, overshoots to four to seven times its settled value and settles within about 60 to 110 ns (doc/crossings.md).
-The startup bench also prints the least V_DS - V_dsat over the settled swing: M4 0.14 V at ss_cold, M5 0.15 V at ss_hot, the tail 0.17 V at ff_cold and more elsewhere.
-The amplitude control holds 37 to 60 mV a side at Y (37 mV at ff_cold, 41 at ss_cold, 47 at tt, 60 at ss_hot).
-The crossings (ss at 1.95 V and -40 C, ff at 1.6 V and 105 C, tt at 1.6 and 1.95 V, and passives against transistors) are in doc/crossings.md; every row run there is met.
+At tt the extracted core runs at 768, 560 and 456 MHz at codes 0, 16 and 31. The schematic core of this tree was not run: it lacks the 54 fF of wiring per X node that the fixed MIMs on X were cut to make room for, so it would run faster.
+The start-up figure is the time to the first peak above 90% of the settled swing; the swing overshoots after EN and the amplitude control settles it within about 100 ns.
+The amplitude control, a rectifying pair into an integrator on TG with a loop filter (doc/attempts/margin-3.md), holds 41 to 69 mV a side at Y (41 at ff_cold, 46 at ss_cold, 53 at tt, 69 at ss_hot).
+The startup bench also prints the least V_DS - V_dsat over the settled swing: M4 0.11 V at ss_cold and only 3 mV at ss_hot, where the swing is largest, M5 0.18 V at ss_hot and the tail 0.18 V at ff_cold.
+The crossings in doc/crossings.md were run on the schematic core of an earlier tree (fixed arrays of 36 and 10 units, the first amplitude control), and have not been run again.
 
 ## Layout
 
-layout/lucai_layout.py draws the core in Magic in about 2 seconds: both halves mirrored, the two Rf side by side at the centre line, M2 in its deep n-well, the pair interdigitated with dummies, and the four banks as unit-MIM arrays with dummy rings.
-`signoff run signoff/lucai_core.toml` passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells, and its planted layout fault is caught.
-The extraction adds 113 to 122 fF of wiring to each resonator node, against the 5 fF the schematic estimated, and the margin bench on the extracted core runs at 464 MHz (ss_hot) to 518 MHz (ff_cold) at code 0 against 700 to 800 MHz on the schematic.
-So lucai_core has no layout key in signoff/lucai.toml yet, and the rows that name the extracted core stay open until the fixed MIMs absorb the wiring and the floorplan shortens it.
+layout/lucai_layout.py draws the core in Magic in about 2 seconds: both halves mirrored, the two Rf side by side at the centre line with their dummy, M2 in its deep n-well, the pair interdigitated with dummies, and the four banks and the fixed arrays as unit-MIM arrays with dummy rings.
+`signoff run signoff/lucai_core.toml` passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells (core 29,490 um2), and its planted layout fault is caught.
+`make extracted` takes Magic's extraction from `signoff extract` and merges each transistor's fingers into one device (layout/merge_fingers.py, doc/speed.md), and signoff/lucai.toml simulates that netlist for every bench, so every row above runs on the extracted core with the undrawn blocks (bias, amplitude control, buffer, divider) from their schematics.
+
+The extraction puts 53.6 fF of wiring on each X node, 38.5 and 39.2 fF on YP and YN and 5.0 fF on each G node. G matters most, because Rf and the capacitance at G set the inductance: the first drawing carried 24.6 fF there and ran 34% slow at code 0. The fixed arrays were cut to 20 units on X and none on Y to take the wiring's place. The notes in doc/failures/layout-*.md give each step.
 
 ![Layout of the core](doc/plots/lucai_core_layout.png)
 
@@ -73,9 +76,10 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf cell from xschem/ into build/xschem/ and builds the virtual environment |
+| `make` | netlists every leaf cell from xschem/ into build/xschem/, draws the core into build/layout/, extracts it into build/extracted/ and builds the virtual environment |
 | `make sim` | runs the whole circuit's trim search at typical in one transient (the trim bench), one line a step; about 4 minutes |
-| `make test` | runs the measurement tests in tests/ in the virtual environment |
+| `make extracted` | the core's extraction with merged fingers, which signoff/lucai.toml simulates |
+| `make test` | runs the measurement and netlist tests in tests/ in the virtual environment |
 | `make signoff` | the whole sign-off of signoff/lucai.toml |
 | `signoff sim signoff/lucai.toml BENCH --corner C` | one bench at one corner (tt, ss_hot, ss_cold, ff_cold), while working |
 

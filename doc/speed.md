@@ -47,3 +47,7 @@ The search tries the five bits from the MSB, one step each, and a sixth step mea
 After a code change the frequency is at its new value from the second CLK_OUT period on, so a 60 ns settle is enough. After EN it keeps rising for several hundred nanoseconds. At code 18 it is 538 MHz over the first CLK_OUT period after reset, 543.9 MHz over eight periods from 2.0 us and 544.7 MHz from 2.4 us, so eight periods from 1.79 us read 0.5% below the settled figure. Step 0 decides the MSB, which can go wrong only when code 16 runs less than about 0.5% above 600 MHz.
 
 At this timeline `make sim` took 211 and 250 CPU s (3.5 and 4.2 minutes) in two runs on the loaded host. Half of that is spent before EN, where the 50 ps largest step holds as well. The first timeline, with 0.4 us steps and ten periods a window, simulated 4.0 us and took 336 CPU s and 5.6 minutes, which is why the windows were shortened.
+
+## Extracted core
+
+Magic writes every finger of a drawn transistor as a device of its own, so the extracted core holds 283 transistors against about 40 in the schematic core, and the tune bench at tt took 5.9 CPU minutes against 3.0 on the schematic. layout/merge_fingers.py joins fingers in parallel (same gate, body, model, length and finger width, drain and source either way round) into one device with nf fingers, summing each junction's area and perimeter on its own net, and keeps every capacitor. `make extracted` runs it on the output of `signoff extract`, and signoff/lucai.toml simulates the merged netlist. On an earlier drawing of the core (scratch runs of this session) the tune bench at tt then took 3.3 CPU minutes and gave 508.05, 403.33 and 343.42 MHz at codes 0, 16 and 31 against 508.34, 403.37 and 343.54 MHz with every finger apart, and a largest step of 2.14% against 2.16%.

@@ -7,3 +7,5 @@ The waveforms of sample 1 show two causes. With 24 tail units the growth from EN
 We tried AC coupling of the rectifier (four MIM units from each Y node, gates on the common mode through 85 kohm). It removed the offset from the reading but not the burst. In the first 20 samples four failed: in one the burst left the pair latched, with TG driven to 1.2 V by a control that saw no swing, and in the others the control, which raises TG by only about 0.1 mV/ns when it sees no swing, had not restarted the oscillation within 400 ns. That change was taken back, and the margin rows stay open.
 
 The fix still needed is a start that does not overshoot (a lower start tail that rises under the control, or a faster control), an upward rate that restarts a dead oscillation within the 200 ns start-up limit, and a limit on TG so that a latched pair cannot be driven further into latch. The records are in doc/attempts/.
+
+The third attempt, a faster control with a loop filter (doc/attempts/), keeps all 40 samples oscillating through the burst. The offset remains, and it is what still holds the code 31 ratio under 1.5 in some samples.
