@@ -37,8 +37,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        as much. The worst of 40 samples at ss_hot, code 0, was near 635 MHz.
      - high
      - M5 sinks the current of M2, the pair has an nfet tail, and M3 returns half the tail as a pfet mirror.
-     - margin rows, 40 samples at ss_hot (open): two samples die after the start burst and the worst code-31
-       ratio is 1.32; doc/attempts/ holds the two attempts so far
+     - margin rows, 40 samples at ss_hot on the extracted core (open): sample 6 dies after the start burst and
+       the worst code-31 ratio is 1.41; doc/attempts/ holds three attempts
    * - 4
      - With EN low nothing held X, so the AC bench needed the pair on and the model counted the pair twice.
      - high
@@ -50,7 +50,7 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        the rest.
      - medium
      - M2 sits in an isolated p-well with its body at X. The buffer is designed for 50 mV a side.
-     - tune, startup and buffer benches at ss_cold: all met; M4 keeps 0.14 V over V_dsat with the swing
+     - tune, startup and buffer benches at ss_cold: met except tune_step (3.88%); M4 keeps 0.11 V over V_dsat with the swing
    * - 6
      - With 3% local steps the trim error bound is 2.03 to 2.24% at the slow corners.
      - medium
@@ -79,8 +79,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - high
      - The assembled lucai_core gets its own analog configuration and layout key, with DRC and LVS, and its
        extracted netlist serves every row that names the extracted core.
-     - signoff/lucai_core.toml: DRC, LVS and extraction pass for the drawn core, which shows 113 to 122 fF of
-       wiring a node; the rows of signoff/lucai.toml still run on the schematic core (listed in signoff/pending)
+     - signoff/lucai_core.toml: DRC, LVS and extraction pass for the drawn core (53.6 fF of wiring on X, 38.5 to
+       39.2 fF on Y, 5.0 fF on G); every bench of signoff/lucai.toml runs on its extraction with merged fingers
    * - R3
      - A reference that starts 10 us after reset release leaves the bias unsettled during the first window, so the
        MSB is cleared and the search ends 7% high with DONE set.

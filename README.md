@@ -87,25 +87,8 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 ## CPU time
 
-`.ci/run` in a fresh clone with an empty HOME took 30 minutes on 8 cores and 176 CPU minutes (user time of the whole script) at 05:30 UTC.
-The table gives the minutes of single-thread ngspice runs per bench in that run, summed over corners and samples (wall time of each run, which the busy host inflates a little).
-
-| Bench | Runs | Minutes |
-|---|---|---|
-| margin | 44 | 73.0 |
-| tune | 4 | 19.6 |
-| planted fault (tune at four corners) | 4 | 18.8 |
-| stability | 4 | 16.1 |
-| buffer | 4 | 13.5 |
-| startup | 4 | 11.9 |
-| pn | 4 | 7.2 |
-| bias | 4 | 5.5 |
-| trim | 1 | 4.3 |
-| power | 1 | 3.2 |
-| rfq | 4 | 1.0 |
-| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 4 | 1.9 |
-
-On a 2-core machine the same script should take about 90 to 100 minutes, inside CI's 120, with little room for the model, the top bench and the trim flow that are still to come.
+`.ci/run` in a fresh clone of commit 1ac8904 with an empty HOME took 28.7 minutes on 8 cores and 167 CPU minutes (user time of the whole script) at 11:00 UTC; the per-bench table of the earlier schematic-core run is no longer current and was not redone for this run.
+On a 2-core machine the same script should take about 90 minutes, inside CI's 120, with little room for the model, the top bench and the trim flow that are still to come.
 
 ## Layout of the sources
 
