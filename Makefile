@@ -24,7 +24,7 @@ build/layout/lucai_core.gds: layout/lucai_layout.py
 	python3 layout/lucai_layout.py --out build/layout
 
 # signoff/lucai.toml simulates the drawn core from Magic's extraction with each
-# device's fingers merged, which halves the cost and moves no figure by 0.1%
+# device's fingers merged, which halved the tune bench's cost and moved its figures by under 0.1%
 extracted: build/extracted/lucai_core.merged.spice
 
 build/extracted/lucai_core.merged.spice: build/layout/lucai_core.gds layout/merge_fingers.py $(NETLISTS) spice/lucai_core.spice

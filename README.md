@@ -25,7 +25,7 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 ## Results
 
 Every figure below comes from ngspice with the kit's models, with the drawn core from its extraction (layout/lucai_layout.py, `make extracted`) and the bias, amplitude control, buffer and divider from their schematics, which are not drawn yet.
-The figures come from a whole `signoff run signoff/lucai.toml` of the working tree at 10:30 UTC on 24 December (its spec/table.md and the margin samples' post logs), with the circuit of the commit that follows it. The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
+The figures come from the `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit 1ac8904 at 11:00 UTC (its spec/table.md); the margin samples' worst figures and the headroom were read from the post and run logs of a whole run of the same circuit in the working tree at 10:30 UTC, whose table is identical. The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
@@ -87,7 +87,24 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 ## CPU time
 
-`.ci/run` in a fresh clone of commit 1ac8904 with an empty HOME took 28.7 minutes on 8 cores and 167 CPU minutes (user time of the whole script) at 11:00 UTC; the per-bench table of the earlier schematic-core run is no longer current and was not redone for this run.
+`.ci/run` in a fresh clone of commit 1ac8904 with an empty HOME took 28.7 minutes on 8 cores and 167 CPU minutes (user time of the whole script) at 11:00 UTC.
+The table gives the minutes of single-thread ngspice runs per bench in that run, summed over corners and samples (wall time of each run, read from the run folders' file times, which the busy host inflates a little).
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| margin | 44 | 66.8 |
+| tune | 4 | 20.8 |
+| planted fault (layout, extraction and tune at four corners) | 4 | 18.0 |
+| stability | 4 | 14.4 |
+| buffer | 4 | 13.3 |
+| startup | 4 | 12.8 |
+| pn | 4 | 6.6 |
+| bias | 4 | 5.0 |
+| trim | 1 | 4.2 |
+| power | 1 | 3.2 |
+| rfq | 4 | 0.8 |
+| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 4 | 1.6 |
+
 On a 2-core machine the same script should take about 90 minutes, inside CI's 120, with little room for the model, the top bench and the trim flow that are still to come.
 
 ## Layout of the sources

@@ -2,7 +2,7 @@
 
 The locked corners pair the slow transistors with low supply and high R and C, and the fast ones with high supply and low R and C.
 The specification's ranges also allow the other pairings, so before the corners count as closed we ran the shortest bench of each block once at six crossings, outside CI.
-Every figure below comes from the schematic netlists (signoff prints "met on the schematic"), with no mismatch samples.
+Every figure below comes from the schematic netlists (signoff prints "met on the schematic"), with no mismatch samples, of an earlier tree: the core had fixed arrays of 36 and 10 units and the first amplitude control, and was not yet simulated from its extraction. The crossings have not been run on the present circuit.
 
 | Crossing | Transistors | Supply | Temperature | R and C |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 LUCAI is a 600 MHz clock source for one accelerator tile on SKY130.
 It is trimmed at power-up by a 5-bit code and needs no inductor.
-Every figure here comes from the whole `signoff run signoff/lucai.toml` of the working tree at 10:30 UTC on 24 December, with the circuit of commit 1ac8904, in ngspice with the kit's models, unless a line says otherwise. The core is simulated from its extraction (see Layout); the bias, amplitude control, buffer and divider are not drawn yet and run from their schematics.
+Every figure here comes from the `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit 1ac8904 at 11:00 UTC (the margin samples' figures from a whole run of the same circuit at 10:30 UTC, with an identical table), in ngspice with the kit's models, unless a line says otherwise. The core is simulated from its extraction (see Layout); the bias, amplitude control, buffer and divider are not drawn yet and run from their schematics.
 
 ## Operation
 
