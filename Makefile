@@ -52,9 +52,13 @@ test: venv
 signoff: netlists extracted venv
 	signoff run signoff/lucai.toml
 
-# The tuning plot is drawn from the tune runs of a whole sign-off
-plots:
-	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png tt=build/signoff/lucai/spec/tune/tt ff_cold=build/signoff/lucai/spec/tune/ff_cold
+# The tuning plot is drawn from the tune runs of a whole sign-off, the layout plot from the drawn core.
+# matplotlib comes into the virtual environment only here, since CI draws no plot.
+TUNE_RUNS = build/signoff/lucai/spec/tune
+plots: venv layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png tt=$(TUNE_RUNS)/tt ss_hot=$(TUNE_RUNS)/ss_hot ss_cold=$(TUNE_RUNS)/ss_cold ff_cold=$(TUNE_RUNS)/ff_cold
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/lucai_core.gds -rd png=doc/plots/lucai_core_layout.png
 
 clean:
 	rm -rf build

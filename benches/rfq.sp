@@ -44,7 +44,8 @@ alter @vdrive[pwl] = [ 0 $supply 1 $supply ]
 alter @vc4[dc] = $supply
 
 * WITH RF
-ac lin 3001 200meg 3.2g
+* The sweep starts at 50 MHz, since with Rf shorted the resonance falls to about 200 MHz at ss_hot.
+ac lin 3151 50meg 3.2g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata rf.dat zre zim
@@ -53,7 +54,7 @@ wrdata rf.dat zre zim
 * G is tied to X through a milliohm, so Rf is out at the same bias.
 alter rshortp = 1e-3
 alter rshortn = 1e-3
-ac lin 3001 200meg 3.2g
+ac lin 3151 50meg 3.2g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata norf.dat zre zim

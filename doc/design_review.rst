@@ -37,8 +37,10 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        as much. The worst of 40 samples at ss_hot, code 0, was near 635 MHz.
      - high
      - M5 sinks the current of M2, the pair has an nfet tail, and M3 returns half the tail as a pfet mirror.
-     - margin rows, 40 samples at ss_hot on the extracted core (open): sample 6 dies after the start burst and
-       the worst code-31 ratio is 1.41; doc/attempts/ holds three attempts
+     - margin rows, 40 samples at ss_hot on the extracted core, whole run of 15:41 UTC on 2026-12-24: met, worst
+       687.9 MHz at code 0 and ratio 1.72 at code 31; the same seeds on the earlier tree, whose devices came in
+       another order, left sample 6 dead and one ratio at 1.41; a second draw (seed 2) on this tree meets
+       every row with a worst code-31 ratio of 1.57, so the code-31 margin is thin
    * - 4
      - With EN low nothing held X, so the AC bench needed the pair on and the model counted the pair twice.
      - high
@@ -50,7 +52,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        the rest.
      - medium
      - M2 sits in an isolated p-well with its body at X. The buffer is designed for 50 mV a side.
-     - tune, startup and buffer benches at ss_cold: met except tune_step (3.88%); M4 keeps 0.11 V over V_dsat with the swing
+     - tune, startup and buffer benches at ss_cold, whole run of 15:41 UTC, extracted core: met; M4 keeps 0.11 V
+       over V_dsat with the swing
    * - 6
      - With 3% local steps the trim error bound is 2.03 to 2.24% at the slow corners.
      - medium
@@ -79,8 +82,9 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - high
      - The assembled lucai_core gets its own analog configuration and layout key, with DRC and LVS, and its
        extracted netlist serves every row that names the extracted core.
-     - signoff/lucai_core.toml: DRC, LVS and extraction pass for the drawn core (53.6 fF of wiring on X, 38.5 to
-       39.2 fF on Y, 5.0 fF on G); every bench of signoff/lucai.toml runs on its extraction with merged fingers
+     - signoff/lucai_core.toml: DRC, LVS and extraction pass for the drawn core (52.2 fF of wiring on X, 40.1 to
+       40.8 fF on Y, 5.0 fF on G), and its row runs on the core alone; every bench of signoff/lucai.toml runs on
+       its extraction with merged fingers
    * - R3
      - A reference that starts 10 us after reset release leaves the bias unsettled during the first window, so the
        MSB is cleared and the search ends 7% high with DONE set.
@@ -123,13 +127,16 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        is wrong.
      - high
      - Loss, pair conductance and the model's port are all taken at Y, at the pair-on zero phase.
-     - margin bench: gm ratio 2.5 at code 0 and 1.85 at code 31 at ss_hot without mismatch
+     - margin bench, whole run of 15:41 UTC, extracted core: gm ratio 2.75 at code 0 and 2.19 at code 31 at ss_hot
+       without mismatch
    * - 13
      - The same bank is a smaller share of C_Y than of C_X, so the largest step reached 3.1%.
      - medium
      - Measured here the other way round: with Rf the inductance follows C_X only weakly, so the X banks carry two
        units a bit and X has 36 fixed units, which makes f follow close to 1/C.
-     - tune bench: largest step 2.75% at ss_hot and 2.31% at ff_cold
+     - tune bench on the extracted core: binary banks stepped 3.88% at the carries at ss_cold, because an off bit's
+       floating switch node keeps a fixed load; with units weighted to the measured curve (X 2, 4, 7, 14, 28 and
+       Y 1, 2, 4, 7, 14) the largest step is 2.61% at ss_cold, whole run of 15:41 UTC
    * - 14
      - The bias starts only from a supply ramp; with a settled supply or a late REF the loop stays dead.
      - high

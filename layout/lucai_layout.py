@@ -28,10 +28,12 @@ RES_PITCH = 0.83                # two side by side, as the kit's generator space
 
 # BANKS
 # X carries twice the units per bit of Y. A switch has a finger for every two
-# units, 0.6 um of width a unit.
+# units, 0.6 um of width a unit. Bits 2 to 4 carry fewer units than binary, because
+# an off bit's floating switch node keeps a fixed load to VSS that takes a larger
+# share of a small bit's weight (the schematics of the banks give the figures).
 BANK_COLUMNS = 8                # active columns, one dummy column more on each side
-BANK_UNITS_X = (2, 4, 8, 16, 32)
-BANK_UNITS_Y = (1, 2, 4, 8, 16)
+BANK_UNITS_X = (2, 4, 7, 14, 28)
+BANK_UNITS_Y = (1, 2, 4, 7, 14)
 TRACK_PITCH = 0.45              # sets the dummy ring's drop left of the first column
 TRACK_SPAN = 0.9                # outermost track from the column centre, inside the tab
 SWITCH_UNIT_W = 0.6

@@ -4,7 +4,7 @@ LUCAI is a 600 MHz clock oscillator for one tile of a machine-learning accelerat
 The resonator is a differential gyrator-C active inductor built from two grounded halves in nfet_01v8_lvt.
 In each half a res_high_po feedback resistor Rf runs from the gate G of the transconductor M1 to the resonator node X, which raises the inductance and cuts its loss at the same current.
 A cross-coupled pair on the Y nodes sustains the oscillation, and an amplitude control (lucai_level) sets the pair's tail so that the swing at Y stays near 40 to 60 mV a side, inside the gyrator's linear range.
-A 5-bit bank of the common MIM unit sits on each of the four resonator nodes, with two units a bit on X and one on Y.
+A 5-bit bank of the common MIM unit sits on each of the four resonator nodes, with 2, 4, 7, 14 and 28 units for bits 0 to 4 on X and 1, 2, 4, 7 and 14 on Y: fewer than binary on the upper bits, because an off bit's switch node keeps a fixed load that weighs most on the small bits.
 A self-biased AC-coupled buffer reads Y and drives a divide-by-8 of kit flops and, through a clkbuf_4, the tile's clock.
 The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz reference, so REF must run whenever the oscillator runs.
 
@@ -25,45 +25,68 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 ## Results
 
 Every figure below comes from ngspice with the kit's models, with the drawn core from its extraction (layout/lucai_layout.py, `make extracted`) and the bias, amplitude control, buffer and divider from their schematics, which are not drawn yet.
-The figures come from the `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit 1ac8904 at 11:00 UTC (its spec/table.md); the margin samples' worst figures and the headroom were read from the post and run logs of a whole run of the same circuit in the working tree at 10:30 UTC, whose table is identical. The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
+The figures come from a whole `signoff run signoff/lucai.toml` in the working tree at 15:41 UTC on 2026-12-24, with the circuit of the commit that brought the weighted banks (its spec/table.md, and its post and run logs for the sample numbers and the headroom). The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
-| tune_code0 | > 660 MHz | 722.0 MHz | ss_hot | tune |
-| tune_code31 | < 540 MHz | 469.2 MHz | ff_cold | tune |
-| tune_step | at most 3% | open: 3.88% (2.80% on the schematic core) | ss_cold | tune |
-| startup_code0, startup_code31 | at most 200 ns | 1.3 and 4.4 ns | ff_cold | startup |
-| margin_gm_code0, margin_gm_code31 | at least 1.5, 40 samples | open: 1.81 and 1.41, and sample 6 stops oscillating after the start burst | ss_hot | margin |
-| margin_f_code0, margin_f_code31 | > 660 and < 540 MHz, 40 samples | open: 692.3 and 422.3 MHz, sample 6 without a figure | ss_hot | margin |
-| buffer_swing | at least 90% | 101.3% | ff_cold | buffer |
-| buffer_duty | 45 to 55% | 49.04% | ss_cold | buffer |
-| power | at most 5.2 mW | 3.06 mW | tt | power |
-| main_typical | at most 2% | 0.04% | tt | trim |
+| tune_code0 | > 660 MHz | 718.0 MHz | ss_hot | tune |
+| tune_code31 | < 540 MHz | 491.2 MHz | ff_cold | tune |
+| tune_step | at most 3% | 2.61%, from code 0 to 1 | ss_cold | tune |
+| startup_code0, startup_code31 | at most 200 ns | 1.3 and 4.2 ns | ff_cold | startup |
+| margin_gm_code0, margin_gm_code31 | at least 1.5, 40 samples | 2.18 and 1.72 (sample 5) | ss_hot | margin |
+| margin_f_code0, margin_f_code31 | > 660 and < 540 MHz, 40 samples | 687.9 MHz (sample 4) and 444.2 MHz (sample 28) | ss_hot | margin |
+| buffer_swing | at least 90% | 101.9% | ff_cold | buffer |
+| buffer_duty | 45 to 55% | 49.00% | ss_cold | buffer |
+| power | at most 5.2 mW | 3.07 mW | tt | power |
+| main_typical | at most 2% | 0.53% (code 14, 596.8 MHz) | tt | trim |
 | bias_startup | at most 2 us | 1.04 us | ss_hot | bias |
-| cm_stability | at least 20 dB | 32.7 dB | ss_hot | stability |
-| level_stability | at most 150 ns | 14.4 ns | ff_cold | stability |
-| ac_agree_code0, ac_agree_code31 (project rows) | within 2% | +1.95% and -1.31% | ss_hot, ff_cold | margin |
-| g_res_code0, g_res_code31 (project rows) | > 0 mS | 0.584 and 0.719 mS | ss_cold, ff_cold | margin |
-| rf_q_gain (project row) | at least 1 | 2.64 | ff_cold | rfq |
+| cm_stability | at least 20 dB | 37.5 dB | ss_hot | stability |
+| level_stability | at most 150 ns | 13.7 ns | ff_cold | stability |
+| ac_agree_code0, ac_agree_code31 (project rows) | within 2% | +1.84% and -1.22% | ss_hot, ff_cold | margin |
+| g_res_code0, g_res_code31 (project rows) | > 0 mS | 0.599 and 0.715 mS | ss_cold, ff_cold | margin |
+| rf_q_gain (project row) | at least 1 | 2.69 | ff_cold | rfq |
 | tune_monotonic (project row) | no reversal | 0 | every corner | tune |
 | phase_noise (stretch) | at most -95 dBc/Hz | -73.1 dBc/Hz, Leeson estimate from .noise | ff_cold | pn |
 | cal_time, cal_error, model_agreement, main_every_corner, rtl_*, flow_* | | not built | | |
 
-At tt the extracted core runs at 768, 560 and 456 MHz at codes 0, 16 and 31. The schematic core of this tree was not run: it lacks the 54 fF of wiring per X node that the fixed MIMs on X were cut to make room for, so it would run faster.
+At tt the extracted core runs at 765.6, 578.9 and 478.1 MHz at codes 0, 16 and 31.
+
+The same benches on the schematic core (`signoff sim signoff/lucai.toml tune startup buffer stability margin rfq --schematic -j 8`, 16:47 to 17:08 UTC, outside CI, not a sign-off) show what the drawn wiring does. The schematic lacks the 52 fF of wiring on each X node and 40 fF on each Y node that the fixed MIMs were cut to make room for, so it runs 1053, 700 and 532 MHz at tt and misses rows that the extracted core meets: tune_code31 551.7 MHz at ff_cold, tune_step 4.08% at ss_cold (weights set for the drawn load), margin_gm_code31 1.28 at ss_hot (4 of 40 samples under 1.5) and ac_agree_code0 +2.04% at ss_hot. The rows are signed off on the extracted core, for which the sizes were set.
+
+| Row | Schematic core | Extracted core |
+|---|---|---|
+| tune_code0 | 976.8 MHz, ss_hot | 718.0 MHz, ss_hot |
+| tune_code31 | 551.7 MHz, ff_cold (missed) | 491.2 MHz, ff_cold |
+| tune_step | 4.08%, ss_cold (missed) | 2.61%, ss_cold |
+| startup_code0, startup_code31 | 2.4 and 11.1 ns, ff_cold | 1.3 and 4.2 ns, ff_cold |
+| margin_gm_code0, margin_gm_code31 | 1.88 and 1.28 (missed), ss_hot sample 3 | 2.18 and 1.72, ss_hot sample 5 |
+| margin_f_code0, margin_f_code31 | 941.9 and 483.7 MHz, ss_hot | 687.9 and 444.2 MHz, ss_hot |
+| buffer_swing | 101.2%, ff_cold | 101.9%, ff_cold |
+| buffer_duty | 48.55%, ss_cold | 49.00%, ss_cold |
+| cm_stability | 53.7 dB, ff_cold | 37.5 dB, ss_hot |
+| level_stability | 12.6 ns, ff_cold | 13.7 ns, ff_cold |
+| ac_agree_code0, ac_agree_code31 | +2.04% (missed), ss_hot; -1.49%, ff_cold | +1.84%, ss_hot; -1.22%, ff_cold |
+| rf_q_gain | 2.40, ff_cold | 2.69, ff_cold |
+
+On the schematic M4's headroom at ss_hot is -7 mV (0.10 V at ss_cold), against 3 mV on the extracted core.
+With binary banks (2, 4, 8, 16 and 32 units on X) the drawn core stepped 3.88% at the carries from code 7 to 8 and 15 to 16 at ss_cold; the weighted counts were set from the measured curve (doc/attempts, "Tune step on the extracted core", attempts 1 and 2).
+The margin rows are met with this tree's draws of the 40 samples. The same seeds drew other offsets on the earlier tree, whose devices came in another order, and there sample 6 stopped oscillating and sample 28 gave 1.41 at code 31, with the nominal ratio at ss_hot about the same (2.16 then, 2.19 now). A second draw of 40 samples on this tree (`signoff sim signoff/lucai.toml margin --corner ss_hot --seed 2`, 16:30 UTC, outside CI) also met every margin row: worst ratios 2.06 and 1.57, worst frequencies 691.1 and 439.4 MHz. So 80 of 80 samples hold on this circuit, but the code-31 ratio comes within 5% of its limit.
 The start-up figure is the time to the first peak above 90% of the settled swing; the swing overshoots after EN and the amplitude control settles it within about 100 ns.
-The amplitude control, a rectifying pair into an integrator on TG with a loop filter (doc/attempts/margin-3.md), holds 41 to 69 mV a side at Y (41 at ff_cold, 46 at ss_cold, 53 at tt, 69 at ss_hot).
+The amplitude control, a rectifying pair into an integrator on TG with a loop filter ("Margin, attempt 3" in doc/attempts), holds 41 to 69 mV a side at Y (41 at ff_cold, 46 at ss_cold, 53 at tt, 69 at ss_hot).
 The startup bench also prints the least V_DS - V_dsat over the settled swing: M4 0.11 V at ss_cold and only 3 mV at ss_hot, where the swing is largest, M5 0.18 V at ss_hot and the tail 0.18 V at ff_cold.
-The crossings in doc/crossings.md were run on the schematic core of an earlier tree (fixed arrays of 36 and 10 units, the first amplitude control), and have not been run again.
+The crossings in doc/crossings.md (the other pairings of process, supply, temperature and R and C that the specification allows) were run on this circuit's extracted core at 16:14 to 16:30 UTC, and every row is met at all six; the least margin is code 0 at 688.2 MHz with slow transistors, low R and C and 105 C.
 
 ## Layout
 
 layout/lucai_layout.py draws the core in Magic in about 2 seconds: both halves mirrored, the two Rf side by side at the centre line with their dummy, M2 in its deep n-well, the pair interdigitated with dummies, and the four banks and the fixed arrays as unit-MIM arrays with dummy rings.
-`signoff run signoff/lucai_core.toml` passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells (core 29,490 um2), and its planted layout fault is caught.
+`signoff run signoff/lucai_core.toml` passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells (core 28,368 um2), its one row (q_rf_extracted: Q at Y with Rf, code 16, pair off, 1.39 at ss_hot) runs on the drawn core alone with its bias from copies of the bias cell's output diodes (benches/rfq_core.sp), and its planted layout fault is caught; its last line was SIGNOFF PASS in the working tree at 16:14 UTC.
 `make extracted` takes Magic's extraction from `signoff extract` and merges each transistor's fingers into one device (layout/merge_fingers.py, doc/speed.md), and signoff/lucai.toml simulates that netlist for every bench, so every row above runs on the extracted core with the undrawn blocks (bias, amplitude control, buffer, divider) from their schematics.
 
-The extraction puts 53.6 fF of wiring on each X node, 38.5 and 39.2 fF on YP and YN and 5.0 fF on each G node. G matters most, because Rf and the capacitance at G set the inductance: the first drawing carried 24.6 fF there and ran 34% slow at code 0. The fixed arrays were cut to 20 units on X and none on Y to take the wiring's place. The notes in doc/failures/layout-*.md give each step.
+The extraction puts 52.2 fF of wiring on each X node, 40.1 and 40.8 fF on YP and YN and 5.0 fF on each G node. G matters most, because Rf and the capacitance at G set the inductance: the first drawing carried 24.6 fF there and ran 34% slow at code 0. The fixed arrays were cut to 20 units on X and none on Y to take the wiring's place. The notes in doc/failures/layout-*.md give each step.
 
 ![Layout of the core](doc/plots/lucai_core_layout.png)
+
+The picture is drawn by layout/snapshot.py in KLayout (`make plots`).
 
 ## Tools
 

@@ -1,8 +1,9 @@
 # Corner crossings
 
 The locked corners pair the slow transistors with low supply and high R and C, and the fast ones with high supply and low R and C.
-The specification's ranges also allow the other pairings, so before the corners count as closed we ran the shortest bench of each block once at six crossings, outside CI.
-Every figure below comes from the schematic netlists (signoff prints "met on the schematic"), with no mismatch samples, of an earlier tree: the core had fixed arrays of 36 and 10 units and the first amplitude control, and was not yet simulated from its extraction. The crossings have not been run on the present circuit.
+The specification's ranges also allow the other pairings, so the shortest bench of each block was run once at six crossings, outside CI.
+Every figure below comes from the drawn core's extraction with merged fingers (make extracted) and the bias, amplitude control, buffer and divider on their schematics, as in every bench of signoff/lucai.toml, with no mismatch samples.
+The runs were made in the working tree between 16:14 and 16:30 UTC on 2026-12-24 with the circuit of the commit that weighted the bank units (X 2, 4, 7, 14, 28 and Y 1, 2, 4, 7, 14 units), and they replace the figures of an earlier schematic core that this page held before.
 
 | Crossing | Transistors | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -17,23 +18,12 @@ Every figure below comes from the schematic netlists (signoff prints "met on the
 
 The crossings are [[corner]] entries in a configuration, tests/cases/crossings.toml, that holds `include = "signoff/lucai.toml"` and the six corners of the table, written exactly as the locked corners are.
 Included files add up, so the locked corners and rows stay as they are.
-Each run was made from the project's root as
+Each of the 30 runs was made from the project's root, eight at a time, as
 
-    signoff sim tests/cases/crossings.toml BENCH --corner NAME --out OUT
+    signoff sim tests/cases/crossings.toml BENCH --corner NAME --out OUT -j 1
 
-with BENCH one of bias, startup, stability, buffer and tune, and OUT a scratch folder of its own for every run.
-Every run exited with status 0 and printed all its figures, so no run failed to give a figure.
-
-The core changed while the runs were made, so two versions were simulated:
-
-| Version | Commit | lucai_half | Runs |
-|---|---|---|---|
-| A | feffba6 and ba4ed3f | 5 fF estimated wire load on X and Y | tune (100 ns segments) and stability at all six crossings, startup at all but ff_highrc |
-| B | f000954 | estimated wire loads dropped | startup at ff_highrc, buffer at all six crossings, tune (60 ns segments) again at all six in out folders ending in _b, tune and startup at tt |
-
-Every startup run used the small kick (1% of the supply through one MIM unit).
-The bias bench simulates lucai_bias alone, which neither version changed.
-The changes to signoff/lucai.toml in the same period touched only the margin rows and the trim bench's time limit.
+with BENCH one of tune, startup, stability, buffer and bias, and OUT a scratch folder of its own for every run.
+Every run exited with status 0 and printed all its figures. The "Rows" column gives signoff's verdict on each row that the bench serves, as it printed it ("met").
 
 ## Results
 
@@ -41,93 +31,72 @@ Every row is met at every crossing.
 
 ### Tuning (tune bench)
 
-Rows: tune_code0 > 660 MHz, tune_code31 < 540 MHz, tune_step <= 3%.
+Rows: tune_code0 > 660 MHz, tune_code31 < 540 MHz, tune_step <= 3%, tune_monotonic (no reversal).
 
-| Crossing | Version | Code 0 | Code 16 | Code 31 | Largest step | Rows |
+| Crossing | Code 0 | Code 16 | Code 31 | Largest step | Reversals | Rows |
 |---|---|---|---|---|---|---|
-| ss_195_cold | A | 768.12 MHz | 530.94 MHz | 412.63 MHz | 2.76% | met |
-| ff_16_hot | A | 754.41 MHz | 544.58 MHz | 433.23 MHz | 2.40% | met |
-| tt_16 | A | 748.72 MHz | 527.58 MHz | 414.01 MHz | 2.59% | met |
-| tt_195 | A | 785.80 MHz | 556.72 MHz | 438.60 MHz | 2.53% | met |
-| ss_lowrc | A | 714.06 MHz | 511.08 MHz | 404.89 MHz | 2.52% | met |
-| ff_highrc | A | 785.58 MHz | 548.95 MHz | 429.85 MHz | 2.70% | met |
+| ss_195_cold | 788.97 MHz | 576.90 MHz | 467.73 MHz | 2.64% | 0 | met, met, met, met |
+| ff_16_hot | 721.98 MHz | 563.40 MHz | 473.67 MHz | 1.94% | 0 | met, met, met, met |
+| tt_16 | 742.66 MHz | 560.85 MHz | 462.42 MHz | 2.28% | 0 | met, met, met, met |
+| tt_195 | 777.36 MHz | 588.66 MHz | 486.61 MHz | 2.27% | 0 | met, met, met, met |
+| ss_lowrc | 688.21 MHz | 535.37 MHz | 448.96 MHz | 2.06% | 0 | met, met, met, met |
+| ff_highrc | 803.78 MHz | 590.05 MHz | 480.22 MHz | 2.64% | 0 | met, met, met, met |
 
-The same bench on version B, with tt added for comparison:
-
-| Corner | Version | Code 0 | Code 16 | Code 31 | Largest step | Rows |
-|---|---|---|---|---|---|---|
-| tt | B | 783.87 MHz | 552.12 MHz | 433.42 MHz | 2.58% | met |
-| ss_195_cold | B | 777.77 MHz | 535.77 MHz | 415.57 MHz | 2.79% | met |
-| ff_16_hot | B | 766.27 MHz | 551.01 MHz | 437.40 MHz | 2.42% | met |
-| tt_16 | B | 759.18 MHz | 533.08 MHz | 417.45 MHz | 2.61% | met |
-| tt_195 | B | 796.74 MHz | 562.34 MHz | 442.17 MHz | 2.56% | met |
-| ss_lowrc | B | 725.61 MHz | 517.68 MHz | 408.95 MHz | 2.54% | met |
-| ff_highrc | B | 795.07 MHz | 553.70 MHz | 432.73 MHz | 2.73% | met |
-
-No code reversed its neighbour at any crossing.
-Version B reads code 0 9 to 12 MHz higher and code 31 3 to 4 MHz higher, from the dropped wire estimates and the shorter segments together.
-The least margin is code 0 at ss_lowrc (8% above 660 MHz on version A, 10% on version B), and code 31 stays at least 97 MHz below 540 MHz everywhere.
+The least margin is code 0 at ss_lowrc, 688.2 MHz (4.3% above 660 MHz), where slow transistors meet low R and C at 105 C; code 31 stays at least 53 MHz below 540 MHz everywhere.
 
 ### Start-up (startup bench)
 
 Rows: startup_code0 and startup_code31 <= 200 ns.
-Headroom is V_DS - V_dsat over the settled swing, the lesser of codes 0 and 31.
+t90 is the time from EN to the first peak above 90% of the settled swing. Headroom is V_DS - V_dsat over the settled swing, the lesser of codes 0 and 31.
 
-| Crossing | Version | t90 code 0 | t90 code 31 | Amplitude code 0, 31 | M4 | M5 | Tail | Rows |
-|---|---|---|---|---|---|---|---|---|
-| ss_195_cold | A | 0.97 ns | 1.82 ns | 42.8, 42.3 mV | 0.532 V | 0.269 V | 0.318 V | met |
-| ff_16_hot | A | 1.28 ns | 2.38 ns | 52.9, 52.4 mV | 0.374 V | 0.173 V | 0.192 V | met |
-| tt_16 | A | 1.09 ns | 1.94 ns | 46.0, 45.5 mV | 0.227 V | 0.271 V | 0.311 V | met |
-| tt_195 | A | 1.04 ns | 1.94 ns | 47.6, 47.1 mV | 0.655 V | 0.186 V | 0.227 V | met |
-| ss_lowrc | A | 1.18 ns | 2.03 ns | 55.9, 55.3 mV | 0.102 V | 0.310 V | 0.348 V | met |
-| ff_highrc | B | 1.12 ns | 2.42 ns | 39.7, 39.3 mV | 0.816 V | 0.136 V | 0.144 V | met |
-| tt | B | 1.03 ns | 1.89 ns | 47.0, 46.5 mV | 0.471 V | 0.222 V | 0.266 V | met |
+| Crossing | t90 code 0 | t90 code 31 | Swing a side, code 0, 31 | M4 | M5 | Tail | Rows |
+|---|---|---|---|---|---|---|---|
+| ss_195_cold | 1.00 ns | 1.57 ns | 49.1, 48.9 mV | 0.537 V | 0.256 V | 0.328 V | met, met |
+| ff_16_hot | 1.32 ns | 2.02 ns | 58.1, 57.8 mV | 0.375 V | 0.162 V | 0.206 V | met, met |
+| tt_16 | 1.12 ns | 1.73 ns | 51.5, 51.2 mV | 0.229 V | 0.260 V | 0.326 V | met, met |
+| tt_195 | 1.06 ns | 1.66 ns | 53.7, 53.4 mV | 0.658 V | 0.173 V | 0.238 V | met, met |
+| ss_lowrc | 1.32 ns | 1.88 ns | 61.7, 61.3 mV | 0.104 V | 0.300 V | 0.370 V | met, met |
+| ff_highrc | 1.07 ns | 1.87 ns | 45.2, 45.0 mV | 0.819 V | 0.123 V | 0.148 V | met, met |
 
-The t90 figures do not describe growth.
-In the first nanosecond after EN the differential voltage at Y reaches 120 to 380 mV at code 0 and 10 to 67 mV at code 31, far more than the kick's 0.5 mV, so the EN edge itself drives the halves apart.
-The first peaks then reach 160 to 330 mV per side, four to seven times the settled amplitude, and the first peak above 90% of the final amplitude comes almost at once.
-The amplitude control then pulls the swing down, and the last peak more than 10% from the final amplitude falls 57 to 84 ns after EN at every crossing.
-Both readings were taken from the same records by scratch scripts (jump.py and overshoot.py in the run folder, on the project's measure module), and the settling is also within 200 ns.
-M4 has its least headroom at ss_lowrc (0.10 V), and the tail and M5 theirs at ff_highrc (0.14 V).
+M4 has its least headroom at ss_lowrc (0.10 V), and M5 and the tail theirs at ff_highrc (0.12 and 0.15 V).
 
 ### Stability (stability bench)
 
 Rows: cm_stability >= 20 dB, level_stability <= 150 ns.
 
-| Crossing | Version | CM decay code 0 | CM decay code 31 | Level settle code 0 | Level settle code 31 | Rows |
+| Crossing | CM decay code 0 | CM decay code 31 | Level settle code 0 | Level settle code 31 | Set-level step | Rows |
 |---|---|---|---|---|---|---|
-| ss_195_cold | A | 42.4 dB | 38.0 dB | 8.5 ns | 9.8 ns | met |
-| ff_16_hot | A | 48.8 dB | 32.5 dB | 11.9 ns | 13.6 ns | met |
-| tt_16 | A | 49.0 dB | 33.0 dB | 10.5 ns | 12.9 ns | met |
-| tt_195 | A | 53.3 dB | 43.4 dB | 19.7 ns | 10.4 ns | met |
-| ss_lowrc | A | 48.1 dB | 28.7 dB | 12.7 ns | 14.5 ns | met |
-| ff_highrc | A | 47.0 dB | 40.2 dB | 8.3 ns | 21.7 ns | met |
-
-The set-level step was 18.6 to 22.4% at every crossing.
+| ss_195_cold | 62.3 dB | 64.0 dB | 5.8 ns | 6.8 ns | 18.8 to 19.1% | met, met |
+| ff_16_hot | 50.1 dB | 47.0 dB | 10.3 ns | 12.6 ns | 21.9 to 22.1% | met, met |
+| tt_16 | 54.3 dB | 61.1 dB | 8.3 ns | 10.6 ns | 20.8 to 20.8% | met, met |
+| tt_195 | 65.6 dB | 57.8 dB | 7.6 ns | 9.1 ns | 20.1 to 20.2% | met, met |
+| ss_lowrc | 46.0 dB | 44.3 dB | 10.6 ns | 12.2 ns | 19.8 to 19.9% | met, met |
+| ff_highrc | 65.8 dB | 63.9 dB | 6.3 ns | 7.9 ns | 21.4 to 21.5% | met, met |
 
 ### Buffer and divider (buffer bench)
 
 Rows: buffer_swing >= 90%, buffer_duty 45 to 55%. Each figure is the range over codes 0 and 31.
 
-| Crossing | Version | Swing | Duty cycle | CK | Buffer current | Rows |
-|---|---|---|---|---|---|---|
-| ss_195_cold | B | 102.98 to 104.25% | 48.86 to 49.45% | 415 to 778 MHz | 0.24 to 0.30 mA | met |
-| ff_16_hot | B | 102.20 to 102.34% | 49.24 to 49.40% | 437 to 766 MHz | 0.30 to 0.35 mA | met |
-| tt_16 | B | 102.68 to 103.56% | 49.47 to 50.03% | 417 to 759 MHz | 0.18 to 0.22 mA | met |
-| tt_195 | B | 101.92 to 102.47% | 49.15 to 49.29% | 442 to 797 MHz | 0.37 to 0.43 mA | met |
-| ss_lowrc | B | 103.81 to 103.85% | 49.80 to 49.97% | 408 to 726 MHz | 0.16 to 0.20 mA | met |
-| ff_highrc | B | 101.31 to 101.54% | 48.85 to 49.16% | 433 to 795 MHz | 0.46 to 0.52 mA | met |
+| Crossing | Swing | Duty cycle | CK | Buffer current | Rows |
+|---|---|---|---|---|---|
+| ss_195_cold | 103.91 to 104.54% | 48.75 to 49.40% | 468 to 789 MHz | 0.24 to 0.29 mA | met, met |
+| ff_16_hot | 102.19 to 102.35% | 49.41 to 49.47% | 473 to 722 MHz | 0.30 to 0.33 mA | met, met |
+| tt_16 | 103.39 to 104.61% | 49.81 to 50.04% | 462 to 743 MHz | 0.18 to 0.22 mA | met, met |
+| tt_195 | 101.79 to 101.85% | 48.98 to 49.39% | 486 to 777 MHz | 0.36 to 0.41 mA | met, met |
+| ss_lowrc | 103.77 to 104.33% | 49.93 to 50.01% | 448 to 688 MHz | 0.16 to 0.19 mA | met, met |
+| ff_highrc | 101.19 to 101.64% | 48.88 to 49.13% | 480 to 804 MHz | 0.45 to 0.51 mA | met, met |
 
 ### Bias (bias bench)
 
 Row: bias_startup <= 2 us, the worst of the four power-up cases.
 The 100 us ramp settled before the ramp ended at every crossing, which the bench prints as 0.
+The bias bench simulates lucai_bias alone, which has not changed since the earlier crossings, and its figures are the same as then.
 
-| Crossing | 1 us ramp | Settled supply | REF late | bias_startup | I_U | Row |
-|---|---|---|---|---|---|---|
-| ss_195_cold | 0.58 us | 0.73 us | 0.66 us | 0.73 us | 11.74 uA | met |
-| ff_16_hot | 0.73 us | 1.06 us | 0.99 us | 1.06 us | 9.43 uA | met |
-| tt_16 | 0.81 us | 0.95 us | 0.87 us | 0.95 us | 9.82 uA | met |
-| tt_195 | 0.56 us | 0.84 us | 0.76 us | 0.84 us | 11.35 uA | met |
-| ss_lowrc | 0.87 us | 1.05 us | 0.97 us | 1.05 us | 9.06 uA | met |
-| ff_highrc | 0.51 us | 0.77 us | 0.71 us | 0.77 us | 11.86 uA | met |
+| Crossing | 1 us ramp | 100 us ramp | Settled supply | REF late | bias_startup | I_U | Row |
+|---|---|---|---|---|---|---|---|
+| ss_195_cold | 0.58 us | 0.00 us | 0.73 us | 0.66 us | 0.73 us | 11.74 uA | met |
+| ff_16_hot | 0.73 us | 0.00 us | 1.06 us | 0.99 us | 1.06 us | 9.43 uA | met |
+| tt_16 | 0.81 us | 0.00 us | 0.95 us | 0.87 us | 0.95 us | 9.82 uA | met |
+| tt_195 | 0.56 us | 0.00 us | 0.84 us | 0.76 us | 0.84 us | 11.35 uA | met |
+| ss_lowrc | 0.87 us | 0.00 us | 1.05 us | 0.97 us | 1.05 us | 9.06 uA | met |
+| ff_highrc | 0.51 us | 0.00 us | 0.77 us | 0.71 us | 0.77 us | 11.86 uA | met |
