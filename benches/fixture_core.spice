@@ -1,4 +1,4 @@
-* Core fixture for the stability and phase-noise benches: bias, core and the buffer's load
+* Core fixture for the tune, startup and stability benches: bias, core, amplitude control and the buffer on Y
 * Parameters: ten (EN rises). The deck drives c0in..c4in, the code bits ahead of their kit buffers.
 
 * SUPPLIES
@@ -26,4 +26,8 @@ xbias vdd 0 ref pb nb lucai_bias
 xcore vdd 0 pb nb en tg code0 code1 code2 code3 code4 xp xn yp yn lucai_core
 xlevel vdd 0 nb en yp yn tg lucai_level
 xbuffer vdd 0 yp yn ck lucai_buffer
-xdivider vdd 0 ck vdrive div lucai_div8
+* The buffer reads Y and stays; the divider behind it does not load Y and is left out. Its first flop's CLK pin
+* is the buffer's load here, at its capacitance in the kit's Liberty (1.79 fF at tt). In a margin run at ss_hot the
+* divider moved no figure by more than 0.7% of its value (frequencies by 1 ppm) and cost 40% of the CPU time.
+* The buffer, power and trim benches keep it.
+cck ck 0 1.79f

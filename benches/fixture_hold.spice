@@ -43,7 +43,11 @@ rholdtg holdtg tg 1e9
 xcore vdd 0 pb nb en tg code0 code1 code2 code3 code4 xp xn yp yn lucai_core
 xlevel vdd 0 nb enlevel yp yn tg lucai_level
 xbuffer vdd 0 yp yn ck lucai_buffer
-xdivider vdd 0 ck vdrive div lucai_div8
+* The buffer reads Y and stays; the divider behind it does not load Y and is left out. Its first flop's CLK pin
+* is the buffer's load here, at its capacitance in the kit's Liberty (1.79 fF at tt). In a margin run at ss_hot the
+* divider moved no figure by more than 0.7% of its value (frequencies by 1 ppm) and cost 40% of the CPU time.
+* The buffer, power and trim benches keep it.
+cck ck 0 1.79f
 
 * KICK
 vkick kick 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})

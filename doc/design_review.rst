@@ -141,7 +141,9 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - The bias starts only from a supply ramp; with a settled supply or a late REF the loop stays dead.
      - high
      - A level-sensitive start-up feeds NCORE from the PCORE diode while the loop carries less than a trickle.
-     - bias bench: four cases at four corners, worst 1.03 us (ss_hot)
+     - bias bench: four cases at four corners, worst 1.04 us (ss_hot); the planted fault
+       tests/faults/bias_startup_gate.patch (M7's gate on VDD) leaves the loop dead from a settled supply at every
+       corner and is caught by bias_startup in every `signoff run`
    * - 15
      - A symmetric core starts from numerical imbalance, so start-up time followed the time step.
      - medium

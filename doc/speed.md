@@ -51,3 +51,16 @@ At this timeline `make sim` took 211 and 250 CPU s (3.5 and 4.2 minutes) in two 
 ## Extracted core
 
 Magic writes every finger of a drawn transistor as a device of its own, so the extracted core holds 283 transistors against about 40 in the schematic core, and the tune bench at tt took 5.9 CPU minutes against 3.0 on the schematic. layout/merge_fingers.py joins fingers in parallel (same gate, body, model, length and finger width, drain and source either way round) into one device with nf fingers, summing each junction's area and perimeter on its own net, and keeps every capacitor. `make extracted` runs it on the output of `signoff extract`, and signoff/lucai.toml simulates the merged netlist. On an earlier drawing of the core (scratch runs of this session) the tune bench at tt then took 3.3 CPU minutes and gave 508.05, 403.33 and 343.42 MHz at codes 0, 16 and 31 against 508.34, 403.37 and 343.54 MHz with every finger apart, and a largest step of 2.14% against 2.16%.
+
+## The divider in the benches that read Y
+
+The tune, startup, stability, margin, phase-noise and rfq benches read Y. Their fixtures (benches/fixture_core.spice and benches/fixture_hold.spice) used to carry the divider behind the buffer, which does not load Y. A scratch run of the margin deck at ss_hot on the extracted core (the run folder of `signoff sim signoff/lucai.toml margin --corner ss_hot --samples 0`, with run.sp edited and ngspice run by hand on one thread, on the host loaded with a CI run, 17:20 UTC on 2026-12-24) gave:
+
+| Deck | CPU s | f code 0 | f code 31 | gm_p/G_res code 0 | code 31 | f against AC, code 0 |
+|---|---|---|---|---|---|---|
+| as the benches were | 99.6 | 691.046 MHz | 417.615 MHz | 2.9303 | 2.3363 | +1.708% |
+| divider left out | 59.2 | 691.047 MHz | 417.616 MHz | 2.9316 | 2.3363 | +1.720% |
+| buffer and divider left out | 56.4 | 711.193 MHz | 424.299 MHz | 3.1691 | 2.4616 | +1.506% |
+| as the benches were, 100 ps largest step | 63.4 | 684.534 MHz | 416.170 MHz | 2.9301 | 2.3360 | +0.754% |
+
+The same deck stopped at 1.2 us, before EN, took 70.4 CPU s with the divider and 38.3 without: the flops, clocked by a CK that sits near mid-rail while the core is off, cost Newton iterations at every 50 ps step of the bias's settling. The buffer loads Y by about 3% in frequency and stays; a 100 ps step moves code 0 by -0.9% and is not used. So these fixtures leave the divider out and load CK with its first flop's CLK pin, 1.79 fF in the kit's Liberty at tt. The buffer, power and trim benches keep the divider. The tune bench at tt without the divider (`signoff sim signoff/lucai.toml tune --corner tt`, 17:24 UTC) gave 765.53, 578.95 and 478.06 MHz at codes 0, 16 and 31 against 765.6, 578.9 and 478.1 MHz with it (whole run of 15:41 UTC), in 141 CPU s on the loaded host.
