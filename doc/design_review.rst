@@ -69,7 +69,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - The CPU budget was low for a top bench of about 171 transistors.
      - low
      - Budget raised, and planted faults aim at short benches.
-     - CI wall time, recorded in the README
+     - CI wall time, recorded in the README: 115 CPU minutes of the 200 before the model, the top bench and the
+       trim flow
    * - R1
      - The 600 MHz node CK ended at the divider, so the tile received only f/8.
      - high
@@ -154,5 +155,7 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        faults.
      - medium
      - reltol 1e-3 with a 50 ps step, the trim search in one transient, a shorter supply ramp for the margin
-       samples.
-     - CPU minutes per bench in the README; the speed note
+       samples, merged fingers in the extracted core, no divider in the benches that read Y, and the planted
+       circuit fault on the bias bench.
+     - CPU minutes per bench in the README; the speed note. `.ci/run` of commit 8668914 in a fresh clone: 16.7
+       minutes on 8 cores, 115 CPU minutes

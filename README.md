@@ -25,7 +25,7 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 ## Results
 
 Every figure below comes from ngspice with the kit's models, with the drawn core from its extraction (layout/lucai_layout.py, `make extracted`) and the bias, amplitude control, buffer and divider from their schematics, which are not drawn yet.
-The figures come from a whole `signoff run signoff/lucai.toml` in the working tree at 15:41 UTC on 2026-12-24, with the circuit of the commit that brought the weighted banks (its spec/table.md, and its post and run logs for the sample numbers and the headroom). The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason.
+The figures come from the `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit 8668914 at 17:52 UTC on 2026-12-24 (its spec/table.md, and its post and run logs for the sample numbers and the headroom). The last lines of `signoff run` say whether the whole is signed off, and signoff/pending lists every open item with its reason. signoff's table says 'met on the schematic' for every row, and its notes name the undrawn cells that it simulated from their netlists; the core in these runs is the extracted one, which lucai_core's [[cell]] entry in signoff/lucai.toml names.
 
 | Row | Limit | Worst figure | Corner | Bench |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures come from a whole `signoff run signoff/lucai.toml` in the working tr
 | power | at most 5.2 mW | 3.07 mW | tt | power |
 | main_typical | at most 2% | 0.53% (code 14, 596.8 MHz) | tt | trim |
 | bias_startup | at most 2 us | 1.04 us | ss_hot | bias |
-| cm_stability | at least 20 dB | 37.5 dB | ss_hot | stability |
+| cm_stability | at least 20 dB | 37.4 dB | ss_hot | stability |
 | level_stability | at most 150 ns | 13.7 ns | ff_cold | stability |
 | ac_agree_code0, ac_agree_code31 (project rows) | within 2% | +1.84% and -1.22% | ss_hot, ff_cold | margin |
 | g_res_code0, g_res_code31 (project rows) | > 0 mS | 0.599 and 0.715 mS | ss_cold, ff_cold | margin |
@@ -51,7 +51,7 @@ The figures come from a whole `signoff run signoff/lucai.toml` in the working tr
 
 At tt the extracted core runs at 765.6, 578.9 and 478.1 MHz at codes 0, 16 and 31.
 
-The same benches on the schematic core (`signoff sim signoff/lucai.toml tune startup buffer stability margin rfq --schematic -j 8`, 16:47 to 17:08 UTC, outside CI, not a sign-off) show what the drawn wiring does. The schematic lacks the 52 fF of wiring on each X node and 40 fF on each Y node that the fixed MIMs were cut to make room for, so it runs 1053, 700 and 532 MHz at tt and misses rows that the extracted core meets: tune_code31 551.7 MHz at ff_cold, tune_step 4.08% at ss_cold (weights set for the drawn load), margin_gm_code31 1.28 at ss_hot (4 of 40 samples under 1.5) and ac_agree_code0 +2.04% at ss_hot. The rows are signed off on the extracted core, for which the sizes were set.
+The same benches on the schematic core (`signoff sim signoff/lucai.toml tune startup buffer stability margin rfq --schematic -j 8`, 16:47 to 17:08 UTC, outside CI, not a sign-off, with the divider still in the fixtures) show what the drawn wiring does. The schematic lacks the 52 fF of wiring on each X node and 40 fF on each Y node that the fixed MIMs were cut to make room for, so it runs 1053, 700 and 532 MHz at tt and misses rows that the extracted core meets: tune_code31 551.7 MHz at ff_cold, tune_step 4.08% at ss_cold (weights set for the drawn load), margin_gm_code31 1.28 at ss_hot (4 of 40 samples under 1.5) and ac_agree_code0 +2.04% at ss_hot. The rows are signed off on the extracted core, for which the sizes were set.
 
 | Row | Schematic core | Extracted core |
 |---|---|---|
@@ -63,7 +63,7 @@ The same benches on the schematic core (`signoff sim signoff/lucai.toml tune sta
 | margin_f_code0, margin_f_code31 | 941.9 and 483.7 MHz, ss_hot | 687.9 and 444.2 MHz, ss_hot |
 | buffer_swing | 101.2%, ff_cold | 101.9%, ff_cold |
 | buffer_duty | 48.55%, ss_cold | 49.00%, ss_cold |
-| cm_stability | 53.7 dB, ff_cold | 37.5 dB, ss_hot |
+| cm_stability | 53.7 dB, ff_cold | 37.4 dB, ss_hot |
 | level_stability | 12.6 ns, ff_cold | 13.7 ns, ff_cold |
 | ac_agree_code0, ac_agree_code31 | +2.04% (missed), ss_hot; -1.49%, ff_cold | +1.84%, ss_hot; -1.22%, ff_cold |
 | rf_q_gain | 2.40, ff_cold | 2.69, ff_cold |
@@ -74,12 +74,12 @@ The margin rows are met with this tree's draws of the 40 samples. The same seeds
 The start-up figure is the time to the first peak above 90% of the settled swing; the swing overshoots after EN and the amplitude control settles it within about 100 ns.
 The amplitude control, a rectifying pair into an integrator on TG with a loop filter ("Margin, attempt 3" in doc/attempts), holds 41 to 69 mV a side at Y (41 at ff_cold, 46 at ss_cold, 53 at tt, 69 at ss_hot).
 The startup bench also prints the least V_DS - V_dsat over the settled swing: M4 0.11 V at ss_cold and only 3 mV at ss_hot, where the swing is largest, M5 0.18 V at ss_hot and the tail 0.18 V at ff_cold.
-The crossings in doc/crossings.md (the other pairings of process, supply, temperature and R and C that the specification allows) were run on this circuit's extracted core at 16:14 to 16:30 UTC, and every row is met at all six; the least margin is code 0 at 688.2 MHz with slow transistors, low R and C and 105 C.
+The crossings in doc/crossings.md (the other pairings of process, supply, temperature and R and C that the specification allows) were run on this circuit's extracted core at 16:14 to 16:30 UTC, with the divider still in the fixtures, and every row is met at all six; the least margin is code 0 at 688.2 MHz with slow transistors, low R and C and 105 C.
 
 ## Layout
 
 layout/lucai_layout.py draws the core in Magic in about 2 seconds: both halves mirrored, the two Rf side by side at the centre line with their dummy, M2 in its deep n-well, the pair interdigitated with dummies, and the four banks and the fixed arrays as unit-MIM arrays with dummy rings.
-`signoff run signoff/lucai_core.toml` passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells (core 28,368 um2), its one row (q_rf_extracted: Q at Y with Rf, code 16, pair off, 1.39 at ss_hot) runs on the drawn core alone with its bias from copies of the bias cell's output diodes (benches/rfq_core.sp), and its planted layout fault is caught; its last line was SIGNOFF PASS in the working tree at 16:14 UTC.
+`signoff run signoff/lucai_core.toml` passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells (core 28,368 um2), its one row (q_rf_extracted: Q at Y with Rf, code 16, pair off, 1.39 at ss_hot) runs on the drawn core alone with its bias from copies of the bias cell's output diodes (benches/rfq_core.sp), and its planted layout fault is caught; its last line was SIGNOFF PASS in the fresh-clone CI run of commit 8668914.
 `make extracted` takes Magic's extraction from `signoff extract` and merges each transistor's fingers into one device (layout/merge_fingers.py, doc/speed.md), and signoff/lucai.toml simulates that netlist for every bench, so every row above runs on the extracted core with the undrawn blocks (bias, amplitude control, buffer, divider) from their schematics.
 
 The extraction puts 52.2 fF of wiring on each X node, 40.1 and 40.8 fF on YP and YN and 5.0 fF on each G node. G matters most, because Rf and the capacitance at G set the inductance: the first drawing carried 24.6 fF there and ran 34% slow at code 0. The fixed arrays were cut to 20 units on X and none on Y to take the wiring's place. The notes in doc/failures/layout-*.md give each step.
@@ -110,25 +110,26 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 ## CPU time
 
-`.ci/run` in a fresh clone of commit 1ac8904 with an empty HOME took 28.7 minutes on 8 cores and 167 CPU minutes (user time of the whole script) at 11:00 UTC.
+`.ci/run` in a fresh clone of commit 8668914 with an empty HOME took 16.7 minutes on 8 cores and 115 CPU minutes (user time of the whole script) at 17:52 UTC on 2026-12-24.
 The table gives the minutes of single-thread ngspice runs per bench in that run, summed over corners and samples (wall time of each run, read from the run folders' file times, which the busy host inflates a little).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| margin | 44 | 66.8 |
-| tune | 4 | 20.8 |
-| planted fault (layout, extraction and tune at four corners) | 4 | 18.0 |
-| stability | 4 | 14.4 |
-| buffer | 4 | 13.3 |
-| startup | 4 | 12.8 |
-| pn | 4 | 6.6 |
-| bias | 4 | 5.0 |
-| trim | 1 | 4.2 |
-| power | 1 | 3.2 |
-| rfq | 4 | 0.8 |
-| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 4 | 1.6 |
+| margin | 44 | 44.8 |
+| buffer | 4 | 16.1 |
+| tune | 4 | 10.6 |
+| stability | 4 | 9.4 |
+| startup | 4 | 7.5 |
+| bias | 4 | 6.1 |
+| planted circuit fault (bias bench at four corners) | 4 | 6.0 |
+| trim | 1 | 5.3 |
+| pn | 4 | 4.3 |
+| power | 1 | 3.9 |
+| rfq | 4 | 0.6 |
+| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 4 | 0.3 |
 
-On a 2-core machine the same script should take about 90 minutes, inside CI's 120, with little room for the model, the top bench and the trim flow that are still to come.
+The benches that read Y leave the divider out of their fixtures, which cut their cost by about 40% (the speed note, "The divider in the benches that read Y"); against a whole run of the working tree at 15:41 UTC with the divider in, no row's worst figure moved by more than 0.2% (cm_stability 37.5 to 37.4 dB). The fresh-clone run of commit 5f25d6d, before that change, took 39.7 minutes and 217 CPU minutes on a host that also ran scratch simulations; that of 1ac8904 took 167 on a quieter one. The planted bank fault (tests/faults/bank_weight.patch) needs a new layout and the tune bench at four corners, about 11 CPU minutes by this run's tune figure, and runs only with `signoff run --release`; CI runs the bias start-up fault in its place.
+On a 2-core machine the same script should take about 60 minutes, inside CI's 120, which leaves about 85 CPU minutes of the 200 for the model, the top bench at four corners, the trim flow and their faults.
 
 ## Layout of the sources
 

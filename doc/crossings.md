@@ -3,7 +3,7 @@
 The locked corners pair the slow transistors with low supply and high R and C, and the fast ones with high supply and low R and C.
 The specification's ranges also allow the other pairings, so the shortest bench of each block was run once at six crossings, outside CI.
 Every figure below comes from the drawn core's extraction with merged fingers (make extracted) and the bias, amplitude control, buffer and divider on their schematics, as in every bench of signoff/lucai.toml, with no mismatch samples.
-The runs were made in the working tree between 16:14 and 16:30 UTC on 2026-12-24 with the circuit of the commit that weighted the bank units (X 2, 4, 7, 14, 28 and Y 1, 2, 4, 7, 14 units), and they replace the figures of an earlier schematic core that this page held before.
+The runs were made in the working tree between 16:14 and 16:30 UTC on 2026-12-24 with the circuit of the commit that weighted the bank units (X 2, 4, 7, 14, 28 and Y 1, 2, 4, 7, 14 units), and they replace the figures of an earlier schematic core that this page held before. The fixtures of the benches that read Y still held the divider then; it has since been left out of them, which moved no row's worst figure at the four locked corners by more than 0.2% (the speed note, "The divider in the benches that read Y").
 
 | Crossing | Transistors | Supply | Temperature | R and C |
 |---|---|---|---|---|

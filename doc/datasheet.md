@@ -2,7 +2,7 @@
 
 LUCAI is a 600 MHz clock source for one accelerator tile on SKY130.
 It is trimmed at power-up by a 5-bit code and needs no inductor.
-Every figure here comes from a whole `signoff run signoff/lucai.toml` in the working tree at 15:41 UTC on 2026-12-24, with the circuit of the commit that brought the weighted banks, in ngspice with the kit's models, unless a line says otherwise. The core is simulated from its extraction (see Layout); the bias, amplitude control, buffer and divider are not drawn yet and run from their schematics.
+Every figure here comes from the `signoff run signoff/lucai.toml` of `.ci/run` in a fresh clone of commit 8668914 at 17:52 UTC on 2026-12-24, in ngspice with the kit's models, unless a line says otherwise. The core is simulated from its extraction (see Layout); the bias, amplitude control, buffer and divider are not drawn yet and run from their schematics.
 
 ## Operation
 
@@ -40,10 +40,10 @@ Worst over tt, ss_hot, ss_cold and ff_cold unless a corner is named; extracted c
 | Trim on transistors | code 14, error 0.53% | tt | trim |
 | Bias settling after supply and first REF edge | 1.04 us | ss_hot | bias |
 | Buffer swing and duty cycle | 101.9%, 49.00% | ff_cold, ss_cold | buffer |
-| Common-mode decay in 50 ns | 37.5 dB | ss_hot | stability |
+| Common-mode decay in 50 ns | 37.4 dB | ss_hot | stability |
 | Amplitude loop settling after a 20% step | 13.7 ns | ff_cold | stability |
 | Q gain of Rf at code 16 | 2.69 | ff_cold | rfq |
-| Q at Y with Rf, code 16, pair off, core alone | 1.39 | ss_hot | rfq_core (signoff/lucai_core.toml, 16:14 UTC) |
+| Q at Y with Rf, code 16, pair off, core alone | 1.39 | ss_hot | rfq_core (signoff/lucai_core.toml, same CI run) |
 | Phase noise at 1 MHz (Leeson estimate from .noise) | -73.1 to -76.9 dBc/Hz | four corners | pn |
 
 The idle current is high because the halves, the buffer's self-biased stages and the level shift stay on with EN low, so that the resonator keeps its operating point.
@@ -58,4 +58,4 @@ The core (both halves, the pair and four banks) is drawn by layout/lucai_layout.
 
 ![Frequency against code at four corners, extracted core](plots/tuning.png)
 
-scripts/plot_tuning.py drew the tuning plot from the tune runs of that whole run, and layout/snapshot.py the layout, both with `make plots`.
+scripts/plot_tuning.py drew the tuning plot from the tune runs of a whole run in the working tree at 15:41 UTC, whose fixtures still held the divider (the tune figures that both runs printed differ by 0.01% or less), and layout/snapshot.py the layout, both with `make plots`.
