@@ -27,8 +27,8 @@ RES_WIDTH = 0.35
 RES_PITCH = 0.83                # two side by side, as the kit's generator spaces them
 
 # BANKS
-# X carries twice the units per bit of Y. A switch has a finger for every two
-# units, 0.6 um of width a unit. Bits 2 to 4 carry fewer units than binary, because
+# X carries about twice the units per bit of Y. A switch has a finger for every two
+# units, 0.6 um of width a unit. Bits 2 to 4 on X and 3 to 4 on Y carry fewer units than binary, because
 # an off bit's floating switch node keeps a fixed load to VSS that takes a larger
 # share of a small bit's weight (the schematics of the banks give the figures).
 BANK_COLUMNS = 8                # active columns, one dummy column more on each side

@@ -24,4 +24,4 @@ With the last row, the largest step is the first one, from code 0 to 1, where th
 
 ## Result
 
-Met. The last row is in the tree: xschem/lucai_bankx.sch, xschem/lucai_bank.sch and the unit tables of layout/lucai_layout.py. The planted fault that swaps the Y bank's bits 3 and 4 was redrawn for the new counts.
+Met. The last row is in the tree: xschem/lucai_bankx.sch, xschem/lucai_bank.sch and the unit tables of layout/lucai_layout.py. The planted fault that swaps the Y bank's bits 3 and 4 was redrawn for the new counts. It was caught in the fresh-clone CI run of commit 5f25d6d, and since commit 8668914 it runs only with `signoff run --release`, with a cheaper start-up fault in CI.
