@@ -19,11 +19,11 @@ set wr_vecnames
 save v(yp) v(yn) v(pb) v(nb) v(vdd) v(tg)
 tran 10p 1.7u 1.2u 50p
 wrdata resonator.dat v(yp) v(yn)
-meas tran pbhold avg v(pb) from=1.3u to=1.7u
-meas tran nbhold avg v(nb) from=1.3u to=1.7u
+meas tran pb_v avg v(pb) from=1.3u to=1.7u
+meas tran nb_v avg v(nb) from=1.3u to=1.7u
 meas tran vsupply avg v(vdd) from=1.3u to=1.7u
-set held_pb = $&pbhold
-set held_nb = $&nbhold
+set held_pb = $&pb_v
+set held_nb = $&nb_v
 set supply = $&vsupply
 meas tran tgrun0 avg v(tg) from=1.45u to=1.5u
 meas tran tgrun31 avg v(tg) from=1.62u to=1.7u

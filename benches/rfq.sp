@@ -1,4 +1,4 @@
-LUCAI Rf technique: resonator Q and inductance at Y with Rf and with Rf shorted, at one bias
+LUCAI Rf technique: resonator Q and inductance at Y with Rf and with Rf bypassed for AC, at one bias
 .include "../spice/lucai_core.spice"
 .include "fixture_hold.spice"
 .option num_threads=1
@@ -11,10 +11,14 @@ vc2 c2in 0 0
 vc3 c3in 0 0
 vc4 c4in 0 {vdd * b4}
 
-* RF SHORT
-* Open until the second AC run. It reaches G by net name, because the extracted core's resistors have no names.
-rshortp xcore.xhalfp.g xp 1e12
-rshortn xcore.xhalfn.g xn 1e12
+* RF BYPASS
+* A 1 uF capacitor from G to X, switched in through its resistor for the second AC run, takes Rf out for AC
+* alone, so the operating point stays the one that Rf sets. It reaches G by net name, because the extracted
+* core's resistors have no names.
+rbypassp xcore.xhalfp.g bypassp 1e12
+cbypassp bypassp xp 1u
+rbypassn xcore.xhalfn.g bypassn 1e12
+cbypassn bypassn xn 1u
 
 .control
 set num_threads=1
@@ -44,16 +48,15 @@ alter @vdrive[pwl] = [ 0 $supply 1 $supply ]
 alter @vc4[dc] = $supply
 
 * WITH RF
-* The sweep starts at 50 MHz, since with Rf shorted the resonance falls to about 200 MHz at ss_hot.
+* The sweep starts at 50 MHz, well below the resonance with Rf bypassed.
 ac lin 3151 50meg 3.2g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata rf.dat zre zim
 
-* RF SHORTED
-* G is tied to X through a milliohm, so Rf is out at the same bias.
-alter rshortp = 1e-3
-alter rshortn = 1e-3
+* RF BYPASSED
+alter rbypassp = 1e-3
+alter rbypassn = 1e-3
 ac lin 3151 50meg 3.2g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))

@@ -1,4 +1,4 @@
-LUCAI core alone: resonator Q and inductance at Y with Rf and with Rf shorted, code 16, pair off
+LUCAI core alone: resonator Q and inductance at Y with Rf and with Rf bypassed for AC, code 16, pair off
 .include "../spice/lucai_core.spice"
 .option num_threads=1
 
@@ -32,10 +32,14 @@ vb4 b4 0 {vdd}
 
 xcore vdd 0 pb nb en tg b0 b1 b2 b3 b4 xp xn yp yn lucai_core
 
-* RF SHORT
-* Open until the second AC run. It reaches G by net name, because the extracted core's resistors have no names.
-rshortp xcore.xhalfp.g xp 1e12
-rshortn xcore.xhalfn.g xn 1e12
+* RF BYPASS
+* A 1 uF capacitor from G to X, switched in through its resistor for the second AC run, takes Rf out for AC
+* alone, so the operating point stays the one that Rf sets. It reaches G by net name, because the extracted
+* core's resistors have no names.
+rbypassp xcore.xhalfp.g bypassp 1e12
+cbypassp bypassp xp 1u
+rbypassn xcore.xhalfn.g bypassn 1e12
+cbypassn bypassn xn 1u
 
 * AC DRIVE
 * One ampere from YN to YP
@@ -48,15 +52,15 @@ set wr_singlescale
 set wr_vecnames
 
 * WITH RF
-* The sweep starts at 50 MHz, since with Rf shorted the resonance falls to about 200 MHz at ss_hot.
+* The sweep starts at 50 MHz, well below the resonance with Rf bypassed.
 ac lin 3151 50meg 3.2g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))
 wrdata rf.dat zre zim
 
-* RF SHORTED
-alter rshortp = 1e-3
-alter rshortn = 1e-3
+* RF BYPASSED
+alter rbypassp = 1e-3
+alter rbypassn = 1e-3
 ac lin 3151 50meg 3.2g
 let zre = real(v(yp) - v(yn))
 let zim = imag(v(yp) - v(yn))

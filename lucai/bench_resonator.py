@@ -12,6 +12,7 @@ BOLTZMANN = 1.380649e-23
 GAMMA = 1.0  # drain noise factor taken for the short-channel pair
 OFFSET_HZ = 1e6
 WINDOWS = {0: (1.45e-6, 1.5e-6), 31: (1.62e-6, 1.7e-6)}
+CODE_STEP_S = 1.5e-6
 
 
 def zero_phase(frequency, real, imag):
@@ -61,7 +62,9 @@ def figures():
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "nan")) + 273.15
     if not math.isfinite(kelvin):
         raise MeasureError("SIGNOFF_TEMP is not set")
-    found = []
+    data = measure.read_wrdata(measure.run_file("resonator.dat"))
+    recovery = measure.recovery_time(data["time"], data["v(yp)"] - data["v(yn)"], CODE_STEP_S, *WINDOWS[31])
+    found = [("recovery_ns", recovery * 1e9)]
     for code in (0, 31):
         f_run, amplitude = transient(code)
         off = read_impedance(f"ac_off{code}.dat")

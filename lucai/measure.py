@@ -145,6 +145,27 @@ def rise_time(t, v, enable, fraction=0.9, final_cycles=40, least=5e-3, drift=0.1
     return float(times[reached] - enable), final
 
 
+def recovery_time(t, v, step, settled_start, settled_stop, band=0.1):
+    """Time from a step until the peak amplitude is back within band of its settled value and stays there.
+
+    The settled value is the mean of the peaks between settled_start and settled_stop, after the step.
+    """
+    if not step < settled_start < settled_stop:
+        raise MeasureError("the settled window must follow the step")
+    times, amplitude = cycle_amplitudes(t, v, start=step)
+    settled = amplitude[(times >= settled_start) & (times <= settled_stop)]
+    if settled.size < 4:
+        raise MeasureError(f"{settled.size} peaks in the settled window")
+    final = float(np.mean(settled))
+    outside = np.nonzero(np.abs(amplitude[times <= settled_stop] - final) > band * final)[0]
+    if outside.size == 0:
+        return float(times[0] - step)
+    last = outside[-1]
+    if times[last] >= settled_start:
+        raise MeasureError("the amplitude leaves its band inside the settled window")
+    return float(times[last + 1] - step)
+
+
 # CODES
 
 def largest_step_pct(frequencies):

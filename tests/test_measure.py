@@ -112,6 +112,60 @@ def test_rise_time_needs_oscillation():
         measure.rise_time(t, np.zeros_like(t), 10e-9)
 
 
+def recovering(dip_end, dip=0.05, settled=0.04, f=600e6, step=100e-9, stop=400e-9, points=200001):
+    """A sine whose amplitude drops to dip at the step and climbs linearly back to settled by dip_end."""
+    t = np.linspace(0, stop, points)
+    envelope = np.where(t < step, settled, np.interp(t, [step, dip_end], [dip * settled, settled]))
+    return t, envelope * np.sin(2 * math.pi * f * t)
+
+
+def test_recovery_of_known_envelope():
+    # the envelope reaches 90% of its settled value 8/9 of the way through its 90 ns climb, at 80 ns
+    t, v = recovering(190e-9, dip=0.1)
+    assert measure.recovery_time(t, v, 100e-9, 250e-9, 400e-9) == pytest.approx(80e-9, abs=1.5e-9)
+
+
+def test_recovery_orders_two_climbs():
+    t, v = recovering(160e-9, dip=0.1)
+    fast = measure.recovery_time(t, v, 100e-9, 250e-9, 400e-9)
+    t, v = recovering(280e-9, dip=0.1)
+    slow = measure.recovery_time(t, v, 100e-9, 300e-9, 400e-9)
+    assert fast == pytest.approx(53.3e-9, abs=1.5e-9)
+    assert slow == pytest.approx(160e-9, abs=1.5e-9)
+
+
+def test_recovery_undisturbed_is_one_half_cycle():
+    t, v = recovering(100e-9, dip=1.0)
+    assert measure.recovery_time(t, v, 100e-9, 250e-9, 400e-9) < 1e-9
+
+
+def test_recovery_of_a_swing_that_overshoots():
+    # an overshoot to 1.5 times the settled value that decays back counts as well as a dip
+    t = np.linspace(0, 400e-9, 200001)
+    envelope = np.where(t < 100e-9, 0.04, 0.04 * (1 + 0.5 * np.exp(-(t - 100e-9) / 20e-9)))
+    v = envelope * np.sin(2 * math.pi * 600e6 * t)
+    # 0.5 exp(-x / 20 ns) falls to 0.1 at x = 20 ns ln 5 = 32.2 ns
+    assert measure.recovery_time(t, v, 100e-9, 250e-9, 400e-9) == pytest.approx(32.2e-9, abs=1.5e-9)
+
+
+def test_recovery_still_moving_fails():
+    t, v = recovering(390e-9, dip=0.1)
+    with pytest.raises(MeasureError):
+        measure.recovery_time(t, v, 100e-9, 250e-9, 400e-9)
+
+
+def test_recovery_without_oscillation_fails():
+    t = np.linspace(0, 400e-9, 20001)
+    with pytest.raises(MeasureError):
+        measure.recovery_time(t, np.zeros_like(t), 100e-9, 250e-9, 400e-9)
+
+
+def test_recovery_window_before_step_fails():
+    t, v = recovering(190e-9)
+    with pytest.raises(MeasureError):
+        measure.recovery_time(t, v, 100e-9, 50e-9, 400e-9)
+
+
 # CODES
 
 def test_largest_step_both_orders():
