@@ -16,7 +16,6 @@ build/xschem/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
 
-# signoff sim shows figures only, so the search's steps are read back from the command's log
 # The core is drawn by one script that drives Magic; its GDS stays under build/
 layout: build/layout/lucai_core.gds
 
@@ -31,9 +30,13 @@ build/extracted/lucai_core.merged.spice: build/layout/lucai_core.gds layout/merg
 	signoff extract signoff/lucai_core.toml lucai_core
 	python3 layout/merge_fingers.py build/extracted/lucai_core.spice $@
 
+# signoff sim shows figures only, so the search's steps are followed in ngspice's log as they come
+TRIM_LOG = build/signoff/lucai.sim.trim/spec/trim/$(CORNER)/trim.log
 sim: netlists extracted venv
-	signoff sim signoff/lucai.toml trim --corner $(CORNER); status=$$?; \
-	grep '^step ' build/signoff/lucai.sim.trim/spec/trim/$(CORNER)/command.log; exit $$status
+	rm -f $(TRIM_LOG)
+	signoff sim signoff/lucai.toml trim --corner $(CORNER) & run=$$!; \
+	tail --pid=$$run -n +1 -F $(TRIM_LOG) 2>/dev/null | grep --line-buffered '^step '; \
+	wait $$run
 
 # The benches' measurements and the tests run in a virtual environment of their own under build/
 VENV := build/venv

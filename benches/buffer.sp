@@ -1,7 +1,7 @@
 LUCAI buffer into the divider at codes 0 and 31
 .include "../spice/lucai_core.spice"
 .option num_threads=1
-.param ten=1.3u trst=1.4u bits=0
+.param ten=1.3u trst=1.4u tcode=1.75u
 
 * SUPPLIES
 * The buffer and the divider have supplies of their own, so that each one's current can be read.
@@ -22,7 +22,8 @@ vrstin rstin 0 pwl(0 0 {trst} 0 {trst + 100p} {vdd})
 xdrst rstin 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * CODE
-vcode codein 0 {vdd * bits}
+* Code 0 until tcode, then code 31, which has settled by 2.0 us at every corner
+vcode codein 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
 xdc0 codein 0 0 vdrive vdrive code0 sky130_fd_sc_hd__buf_2
 xdc1 codein 0 0 vdrive vdrive code1 sky130_fd_sc_hd__buf_2
 xdc2 codein 0 0 vdrive vdrive code2 sky130_fd_sc_hd__buf_2
@@ -54,23 +55,15 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(ck) v(out) i(vbuffer) i(vdivider)
 
-* CODE 0
-* Only the settled oscillation, from 300 ns after EN, is kept.
-tran 10p 1.75u 1.6u 50p
+* CODE 0, THEN CODE 31
+* Only the settled oscillation is kept: code 0 from 300 ns after EN, code 31 from 250 ns after its step.
+tran 10p 2.15u 1.6u 50p
 let buffer = -1000 * i(vbuffer)
 let divider = -1000 * i(vdivider)
-meas tran buffer_ma avg buffer from=1.6u to=1.75u
-meas tran divider_ma avg divider from=1.6u to=1.75u
-wrdata buffer_code0.dat v(vdd) v(ck) v(out)
-
-* CODE 31
-alterparam bits=1
-reset
-tran 10p 1.75u 1.6u 50p
-let buffer = -1000 * i(vbuffer)
-let divider = -1000 * i(vdivider)
-meas tran buffer_ma avg buffer from=1.6u to=1.75u
-meas tran divider_ma avg divider from=1.6u to=1.75u
-wrdata buffer_code31.dat v(vdd) v(ck) v(out)
+meas tran buffer_code0_ma avg buffer from=1.6u to=1.75u
+meas tran divider_code0_ma avg divider from=1.6u to=1.75u
+meas tran buffer_code31_ma avg buffer from=2.0u to=2.15u
+meas tran divider_code31_ma avg divider from=2.0u to=2.15u
+wrdata buffer.dat v(vdd) v(ck) v(out)
 .endc
 .end

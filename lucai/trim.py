@@ -193,7 +193,9 @@ def main():
     root = Path.cwd()
     (folder / "trim.sp").write_text(deck(header, netlist, root, supply))
     with open(folder / "trim.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # Line-buffered, so that make sim can show each step while the search runs
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "trim.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
     text = (folder / "trim.log").read_text(errors="replace")
     for line in STEP_START.finditer(text):
         print(line[0])

@@ -51,13 +51,23 @@ def test_low_duty_is_not_high_duty(tmp_path):
 
 
 def test_codes_in_order(tmp_path, monkeypatch):
-    record(tmp_path / "buffer_code0.dat", f=800e6)
-    record(tmp_path / "buffer_code31.dat", f=480e6)
+    t = np.linspace(1.6e-6, 2.15e-6, 200001)
+    first = t < 1.75e-6
+    ck = np.where(first, clock(t, 800e6, 0.5), clock(t, 480e6, 0.45))
+    out = np.where(first, clock(t, 100e6, 0.5), clock(t, 60e6, 0.5))
+    write_record(tmp_path / "buffer.dat", ck, out, t)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     result = bench_buffer.figures()
     assert [name for name, _ in result] == ["swing_pct", "duty_pct", "ck_mhz", "div_mhz"] * 2
     assert result[2][1] == pytest.approx(800.0, rel=1e-3)
     assert result[6][1] == pytest.approx(480.0, rel=1e-3)
+    assert result[5][1] == pytest.approx(45.0, abs=0.3)
+
+
+def test_record_short_of_window_fails(tmp_path):
+    path = record(tmp_path / "w.dat")
+    with pytest.raises(MeasureError):
+        bench_buffer.code_figures(path, (100e-9, 200e-9))
 
 
 # WORST CYCLE

@@ -1,8 +1,35 @@
 include = "signoff/lucai.toml"
 
 # CROSSINGS
+# The sixteen pairings of ss and ff, 1.6 and 1.95 V, -40 and 105 C, low and high R and C, less the four
+# that the lock already holds as ss_hot, ss_cold, ff_cold and ff_hot, and tt with low and high R and C.
+
 [[corner]]
-name = "ss_195_cold"
+name = "ss_16_cold_high"
+process = "ss"
+vdd = 1.6
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_16_hot_high"
+process = "ss"
+vdd = 1.6
+temp = 105
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_195_cold_low"
+process = "ss"
+vdd = 1.95
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_195_cold_high"
 process = "ss"
 vdd = 1.95
 temp = -40
@@ -10,7 +37,39 @@ res = "high"
 cap = "high"
 
 [[corner]]
-name = "ff_16_hot"
+name = "ss_195_hot_low"
+process = "ss"
+vdd = 1.95
+temp = 105
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_195_hot_high"
+process = "ss"
+vdd = 1.95
+temp = 105
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_16_cold_low"
+process = "ff"
+vdd = 1.6
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_16_cold_high"
+process = "ff"
+vdd = 1.6
+temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_16_hot_low"
 process = "ff"
 vdd = 1.6
 temp = 105
@@ -18,29 +77,41 @@ res = "low"
 cap = "low"
 
 [[corner]]
-name = "tt_16"
-process = "tt"
-vdd = 1.6
-temp = 27
-
-[[corner]]
-name = "tt_195"
-process = "tt"
-vdd = 1.95
-temp = 27
-
-[[corner]]
-name = "ss_lowrc"
-process = "ss"
+name = "ff_16_hot_high"
+process = "ff"
 vdd = 1.6
 temp = 105
-res = "low"
-cap = "low"
+res = "high"
+cap = "high"
 
 [[corner]]
-name = "ff_highrc"
+name = "ff_195_cold_high"
 process = "ff"
 vdd = 1.95
 temp = -40
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_195_hot_low"
+process = "ff"
+vdd = 1.95
+temp = 105
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "tt_low"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "tt_high"
+process = "tt"
+vdd = 1.8
+temp = 27
 res = "high"
 cap = "high"
