@@ -60,7 +60,7 @@ signoff: netlists extracted venv
 TUNE_RUNS = build/signoff/lucai/spec/tune
 plots: venv layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
-	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png tt=$(TUNE_RUNS)/tt ss_hot=$(TUNE_RUNS)/ss_hot ss_cold=$(TUNE_RUNS)/ss_cold ff_cold=$(TUNE_RUNS)/ff_cold
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png tt=$(TUNE_RUNS)/tt ss_hot=$(TUNE_RUNS)/ss_hot ss_cold=$(TUNE_RUNS)/ss_cold ff_cold=$(TUNE_RUNS)/ff_cold ff_hot=$(TUNE_RUNS)/ff_hot
 	klayout -zz -r layout/snapshot.py -rd gds=build/layout/lucai_core.gds -rd png=doc/plots/lucai_core_layout.png
 
 clean:

@@ -10,6 +10,9 @@ SPAN_S = 50e-9
 STEP_S = 1.8e-6
 FINAL_CYCLES = 40
 
+# One transient: code 0 kicked and stepped, then code 31 from 2.0 us (kick, level step, end of its part)
+PARTS = {0: (1.7e-6, 1.8e-6, 2.0e-6), 31: (2.45e-6, 2.55e-6, 2.75e-6)}
+
 
 def common_mode(t, yp, yn, period):
     """The mean of both nodes, averaged over one oscillation period so that the carrier's own common mode drops out."""
@@ -54,11 +57,17 @@ def settle_after_step(t, v, step, band=0.05, final_cycles=FINAL_CYCLES):
 def figures():
     found = []
     settle_worst = None
-    for code in (0, 31):
-        data = measure.read_wrdata(measure.run_file(f"kick{code}.dat"))
-        t, yp, yn = data["time"], data["v(yp)"], data["v(yn)"]
-        settle, share = settle_after_step(t, yp - yn, STEP_S)
-        found += [(f"cm_decay_code{code}_db", decay(t, yp, yn)), (f"level_settle_code{code}_ns", settle * 1e9),
+    data = measure.read_wrdata(measure.run_file("stability.dat"))
+    for name in ("time", "v(yp)", "v(yn)"):
+        if name not in data:
+            raise MeasureError(f"stability.dat has no column {name}")
+    for code, (kick, step, stop) in PARTS.items():
+        keep = (data["time"] >= kick - 250e-9) & (data["time"] <= stop)
+        t, yp, yn = data["time"][keep], data["v(yp)"][keep], data["v(yn)"][keep]
+        if t.size < 2 or t[0] > kick - 200e-9 or t[-1] < stop - 1e-10:
+            raise MeasureError(f"stability.dat does not hold code {code}'s part, {kick - 200e-9:.4g} to {stop:.4g} s")
+        settle, share = settle_after_step(t, yp - yn, step)
+        found += [(f"cm_decay_code{code}_db", decay(t, yp, yn, kick)), (f"level_settle_code{code}_ns", settle * 1e9),
                   (f"level_step_code{code}_pct", share * 100)]
         settle_worst = settle if settle_worst is None else max(settle_worst, settle)
     found.append(("cm_decay_db", min(value for name, value in found if name.startswith("cm_decay_code"))))

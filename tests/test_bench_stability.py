@@ -62,3 +62,35 @@ def test_unsettled_record_fails():
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "none.dat")
+
+
+def test_both_codes_from_one_record(tmp_path, monkeypatch):
+    # code 0 settles in 10 ns after its step, code 31 in 30 ns; the kicks decay alike
+    t = np.arange(1.2e-6, 2.75e-6, 10e-12)
+    rows = [" time v(yp) v(yn)"]
+    yp, yn = np.zeros(t.size), np.zeros(t.size)
+    for code, (kick, step, stop) in bench_stability.PARTS.items():
+        tau = 10e-9 if code == 0 else 30e-9
+        part = (t >= kick - 250e-9) & (t <= stop + 1e-12)
+        f = 800e6 if code == 0 else 480e6
+        amplitude = np.where(t < step, 0.04, 0.048 - 0.008 * np.exp(-(t - step) / tau))
+        carrier = amplitude * np.sin(2 * math.pi * f * t)
+        cm = 0.5 + np.where(t >= kick, 0.03 * np.exp(-(t - kick) / 5e-9), 0.0)
+        yp[part], yn[part] = (cm + carrier)[part], (cm - carrier)[part]
+    rows += [f" {a:.9e} {b:.6e} {c:.6e}" for a, b, c in zip(t, yp, yn)]
+    (tmp_path / "stability.dat").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    result = dict(bench_stability.figures())
+    assert result["level_settle_code0_ns"] < result["level_settle_code31_ns"]
+    assert result["level_settle_ns"] == result["level_settle_code31_ns"]
+    assert result["level_step_code0_pct"] == pytest.approx(20.0, abs=1.0)
+    assert result["cm_decay_db"] > 20
+
+
+def test_record_without_code31_part_fails(tmp_path, monkeypatch):
+    t = np.arange(1.2e-6, 2.0e-6, 10e-12)
+    rows = [" time v(yp) v(yn)"] + [f" {a:.9e} 0.5 0.5" for a in t]
+    (tmp_path / "stability.dat").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        bench_stability.figures()

@@ -32,3 +32,30 @@ def test_garbled_record_fails(tmp_path):
     path.write_text(" time v(yp) v(yn)\n 1 2\n")
     with pytest.raises(MeasureError):
         bench_startup.start(path)
+
+
+def two_starts(path, tau0, tau31, amplitude0=0.1, amplitude31=0.06):
+    # EN rises for code 0, falls, and rises again for code 31, as in the startup deck
+    t = np.arange(1.25e-6, 2.3e-6, 10e-12)
+    (on0, off0), (on31, _) = bench_startup.PARTS[0], bench_startup.PARTS[31]
+    first = np.where((t >= on0) & (t < off0), amplitude0 * (1 - np.exp(-(t - on0) / tau0)), 0.0)
+    second = np.where(t >= on31, amplitude31 * (1 - np.exp(-(t - on31) / tau31)), 0.0)
+    v = (first + second + 1e-5) * np.sin(2 * math.pi * 600e6 * t)
+    path.write_text(" time v(yp) v(yn)\n" + "\n".join(f"{a:.9e} {0.6 + b / 2:.6e} {0.6 - b / 2:.6e}" for a, b in zip(t, v)) + "\n")
+
+
+@pytest.mark.parametrize("tau0, tau31", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_both_starts_from_one_record(tmp_path, monkeypatch, tau0, tau31):
+    two_starts(tmp_path / "startup.dat", tau0, tau31)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    result = dict(bench_startup.figures())
+    assert result["t90_code0_ns"] == pytest.approx(tau0 * 1e9 * math.log(10), rel=0.05)
+    assert result["t90_code31_ns"] == pytest.approx(tau31 * 1e9 * math.log(10), rel=0.05)
+    assert result["amp_code0_mv"] == pytest.approx(50, rel=0.03)
+    assert result["amp_code31_mv"] == pytest.approx(30, rel=0.03)
+
+
+def test_record_that_stops_before_code31_fails(tmp_path):
+    path = record(tmp_path / "d.dat", 20e-9)
+    with pytest.raises(MeasureError):
+        bench_startup.start(path, *bench_startup.PARTS[31])
