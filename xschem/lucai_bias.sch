@@ -72,51 +72,47 @@ C {lab_pin.sym} 800 430 0 1 {name=l38 lab=VSS}
 T {wire estimate} 760 445 0 0 0.2 0.2 {}
 T {BETA MULTIPLIER} 1020 -440 0 0 0.35 0.35 {}
 T {LVT devices to track the gm of the resonator halves} 1020 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M3 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M3 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1080 -300 0 0 {name=l40 lab=PCORE}
 C {lab_pin.sym} 1120 -270 0 1 {name=l41 lab=PCORE}
 C {lab_pin.sym} 1120 -300 0 1 {name=l42 lab=VDD}
 T {5 uA, low Vsg for 1.6 V} 1060 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=M4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L=8 W=16: the M3, M4 offset sets most of the PB spread} 1060 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=M4 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1280 -300 0 0 {name=l44 lab=PCORE}
 C {lab_pin.sym} 1320 -270 0 1 {name=l45 lab=NCORE}
 C {lab_pin.sym} 1320 -300 0 1 {name=l46 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M1 L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l47 lab=NCORE}
 C {lab_pin.sym} 1280 -100 0 0 {name=l48 lab=NCORE}
 C {lab_pin.sym} 1320 -70 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 1 {name=l50 lab=VSS}
 T {unit, Vov near 0.3 V} 1260 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M2A L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L=8 for matching, W=3.2 keeps 5 uA at tt with the long pfets} 1260 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M2A L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l51 lab=PCORE}
 C {lab_pin.sym} 1480 -100 0 0 {name=l52 lab=NCORE}
 C {lab_pin.sym} 1520 -70 0 1 {name=l53 lab=RES_TOP}
 C {lab_pin.sym} 1520 -100 0 1 {name=l54 lab=VSS}
 T {K = 4 copies of M1} 1460 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2B L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2B L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l55 lab=PCORE}
 C {lab_pin.sym} 1680 -100 0 0 {name=l56 lab=NCORE}
 C {lab_pin.sym} 1720 -70 0 1 {name=l57 lab=RES_TOP}
 C {lab_pin.sym} 1720 -100 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M2C L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M2C L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -130 0 1 {name=l59 lab=PCORE}
 C {lab_pin.sym} 1880 -100 0 0 {name=l60 lab=NCORE}
 C {lab_pin.sym} 1920 -70 0 1 {name=l61 lab=RES_TOP}
 C {lab_pin.sym} 1920 -100 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -100 0 0 {name=M2D L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -100 0 0 {name=M2D L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 1 {name=l63 lab=PCORE}
 C {lab_pin.sym} 2080 -100 0 0 {name=l64 lab=NCORE}
 C {lab_pin.sym} 2120 -70 0 1 {name=l65 lab=RES_TOP}
 C {lab_pin.sym} 2120 -100 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=M19 L=14 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -330 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 1480 -300 0 0 {name=l68 lab=PCORE}
-C {lab_pin.sym} 1520 -270 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 1520 -300 0 1 {name=l70 lab=VDD}
-T {1.6 pF dominant pole} 1460 -255 0 0 0.2 0.2 {}
-T {PCORE must stay the dominant pole. With C3 slower than PCORE the loop rings for microseconds.} 1020 20 0 0 0.2 0.2 {}
+T {PCORE must stay the dominant pole. With C3 slower than PCORE the loop rings for microseconds. The gates of M3 and M4 (2 pF) now hold it, so no MOS capacitor is added.} 1020 20 0 0 0.2 0.2 {}
 T {START-UP} 1020 160 0 0 0.35 0.35 {}
 T {M7 pulls START up with a trickle. While the loop carries less than that, M5 feeds current from the PCORE diode into NCORE. Once the loop runs, M6 pulls START to VSS and M5 is off. With REF stopped, the loop is held at about the trickle.} 1020 195 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -125,12 +121,12 @@ C {lab_pin.sym} 1080 300 0 0 {name=l72 lab=START}
 C {lab_pin.sym} 1120 330 0 1 {name=l73 lab=NCORE}
 C {lab_pin.sym} 1120 300 0 1 {name=l74 lab=VSS}
 T {feeds NCORE from PCORE} 1060 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=M6 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=M6 L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l75 lab=START}
 C {lab_pin.sym} 1280 300 0 0 {name=l76 lab=NCORE}
 C {lab_pin.sym} 1320 330 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1320 300 0 1 {name=l78 lab=VSS}
-T {copy of M1, senses the loop} 1260 345 0 0 0.2 0.2 {}
+T {copy of M1, senses the loop, resized with it} 1260 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M7 L=20 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1480 300 0 0 {name=l80 lab=VSS}
@@ -147,20 +143,14 @@ C {sky130_fd_pr/res_high_po.sym} 2300 -300 0 0 {name=R1 W=0.35 L=80 model=res_hi
 C {lab_pin.sym} 2300 -330 0 1 {name=l95 lab=PCORE}
 C {lab_pin.sym} 2300 -270 0 1 {name=l96 lab=PFILT}
 C {lab_pin.sym} 2280 -300 0 0 {name=l97 lab=VSS}
-T {75 kohm with M20, 120 ns} 2260 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -300 0 0 {name=M20 L=14 W=14 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2520 -330 0 1 {name=l98 lab=VDD}
-C {lab_pin.sym} 2480 -300 0 0 {name=l99 lab=PFILT}
-C {lab_pin.sym} 2520 -270 0 1 {name=l100 lab=VDD}
-C {lab_pin.sym} 2520 -300 0 1 {name=l101 lab=VDD}
-T {1.6 pF} 2460 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=M10 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {75 kohm with the gates of M10 and M11, 120 ns} 2260 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=M10 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -330 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 2680 -300 0 0 {name=l103 lab=PFILT}
 C {lab_pin.sym} 2720 -270 0 1 {name=l104 lab=NB}
 C {lab_pin.sym} 2720 -300 0 1 {name=l105 lab=VDD}
-T {two copies of M3} 2660 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -300 0 0 {name=M11 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two copies of M3, same L and fingers} 2660 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -300 0 0 {name=M11 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2920 -330 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 2880 -300 0 0 {name=l107 lab=PFILT}
 C {lab_pin.sym} 2920 -270 0 1 {name=l108 lab=NB}
@@ -171,16 +161,16 @@ C {lab_pin.sym} 2680 -100 0 0 {name=l111 lab=NB}
 C {lab_pin.sym} 2720 -70 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} 2720 -100 0 1 {name=l113 lab=VSS}
 T {NB unit diode, W/L of 8 keeps the core's sinks out of triode at ss, 105 C} 2660 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=M13 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=M13 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2920 -130 0 1 {name=l114 lab=PB}
 C {lab_pin.sym} 2880 -100 0 0 {name=l115 lab=NB}
 C {lab_pin.sym} 2920 -70 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 2920 -100 0 1 {name=l117 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=M14 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=M14 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 -330 0 1 {name=l118 lab=VDD}
 C {lab_pin.sym} 3080 -300 0 0 {name=l119 lab=PB}
 C {lab_pin.sym} 3120 -270 0 1 {name=l120 lab=PB}
 C {lab_pin.sym} 3120 -300 0 1 {name=l121 lab=VDD}
-T {PB unit diode} 3060 -255 0 0 0.2 0.2 {}
-T {mirror of M3, 5 uA} 1330 -260 0 0 0.2 0.2 {}
-T {one unit into the PB diode} 2930 -60 0 0 0.2 0.2 {}
+T {four PB unit diodes, same L and finger width as the core mirrors} 3060 -255 0 0 0.2 0.2 {}
+T {mirror of M3, 5 uA, same fingers} 1330 -260 0 0 0.2 0.2 {}
+T {four units into four PB diodes to halve their offset in PB, 30 uA more} 2930 -60 0 0 0.2 0.2 {}
