@@ -84,30 +84,30 @@ C {lab_pin.sym} 1320 -330 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1280 -300 0 0 {name=l44 lab=PCORE}
 C {lab_pin.sym} 1320 -270 0 1 {name=l45 lab=NCORE}
 C {lab_pin.sym} 1320 -300 0 1 {name=l46 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M1 L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -100 0 0 {name=M1 L=8 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l47 lab=NCORE}
 C {lab_pin.sym} 1280 -100 0 0 {name=l48 lab=NCORE}
 C {lab_pin.sym} 1320 -70 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1320 -100 0 1 {name=l50 lab=VSS}
 T {unit, Vov near 0.3 V} 1260 -55 0 0 0.2 0.2 {}
-T {L=8 for matching, W=3.2 keeps 5 uA at tt with the long pfets} 1260 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M2A L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L=8 for matching, W=3.15 keeps 5 uA at tt with the long pfets} 1260 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -100 0 0 {name=M2A L=8 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l51 lab=PCORE}
 C {lab_pin.sym} 1480 -100 0 0 {name=l52 lab=NCORE}
 C {lab_pin.sym} 1520 -70 0 1 {name=l53 lab=RES_TOP}
 C {lab_pin.sym} 1520 -100 0 1 {name=l54 lab=VSS}
 T {K = 4 copies of M1} 1460 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2B L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=M2B L=8 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l55 lab=PCORE}
 C {lab_pin.sym} 1680 -100 0 0 {name=l56 lab=NCORE}
 C {lab_pin.sym} 1720 -70 0 1 {name=l57 lab=RES_TOP}
 C {lab_pin.sym} 1720 -100 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M2C L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M2C L=8 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 -130 0 1 {name=l59 lab=PCORE}
 C {lab_pin.sym} 1880 -100 0 0 {name=l60 lab=NCORE}
 C {lab_pin.sym} 1920 -70 0 1 {name=l61 lab=RES_TOP}
 C {lab_pin.sym} 1920 -100 0 1 {name=l62 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -100 0 0 {name=M2D L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -100 0 0 {name=M2D L=8 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 -130 0 1 {name=l63 lab=PCORE}
 C {lab_pin.sym} 2080 -100 0 0 {name=l64 lab=NCORE}
 C {lab_pin.sym} 2120 -70 0 1 {name=l65 lab=RES_TOP}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1080 300 0 0 {name=l72 lab=START}
 C {lab_pin.sym} 1120 330 0 1 {name=l73 lab=NCORE}
 C {lab_pin.sym} 1120 300 0 1 {name=l74 lab=VSS}
 T {feeds NCORE from PCORE} 1060 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=M6 L=8 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=M6 L=8 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l75 lab=START}
 C {lab_pin.sym} 1280 300 0 0 {name=l76 lab=NCORE}
 C {lab_pin.sym} 1320 330 0 1 {name=l77 lab=VSS}
