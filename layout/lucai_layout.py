@@ -48,17 +48,18 @@ BIAS_GATES = ("PB", "NB", "PT")
 RESONATOR_NETS = ("X", "Y")
 
 # RESONATOR HALF, left to right (lucai_half): name, kind, fingers, total W, L, D, G, S, B
-# M6 and M1 come first, so that G is a short local wire at the row's left end.
+# M6, M8 and M1 come first, so that G is a short local wire at the row's left end.
 # The devices on Y follow, next to the core's column, so that the Y track ends
 # at M2, and M2 joins the Y group to the X group.
 HALF_DEVICES = (
     ("M6", "pfet", 1, 3.2, 1, "G", "PB", "VDD", "VDD"),
+    ("M8", "nfet", 1, 3, 1, "G", "PB", "VSS", "VSS"),
     ("M1", "nfetlvt", 5, 10, 0.15, "Y", "G", "VSS", "VSS"),
     ("M7", "pfet", 12, 24, 0.5, "Y", "PT", "VDD", "VDD"),
     ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),
-    ("M2", "nfetlvt", 4, 16, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
+    ("M2", "nfetlvt", 6, 24, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
     ("M3", "pfet", 1, 4, 1, "X", "PB", "VDD", "VDD"),
-    ("M5", "nfet", 18, 144, 1, "X", "NB", "VSS", "VSS"),
+    ("M5", "nfet", 13, 104, 1, "X", "NB", "VSS", "VSS"),
 )
 # Y lowest, so that its many drain risers cross no track, and X next. The Y track
 # ends where the X track begins, so neither crosses the other. None leaves a track free.

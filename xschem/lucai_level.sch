@@ -27,24 +27,24 @@ C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=YCM}
 C {lab_pin.sym} 500 30 0 1 {name=l8 lab=VSS}
 T {filters the second harmonic} 530 40 0 0 0.2 0.2 {}
 T {RECTIFYING PAIR} -40 120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MAP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MAP L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=DA}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=YP}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=SD}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
-T {small, it loads Y} 30 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=MAN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {four 4 um units, W/L of 16 keeps it in weak inversion where the set swing varies least; 8 um2 each against 2 for about 1 mV of offset} 30 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=MAN L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 170 0 1 {name=l13 lab=DA}
 C {lab_pin.sym} 230 200 0 0 {name=l14 lab=YN}
 C {lab_pin.sym} 270 230 0 1 {name=l15 lab=SD}
 C {lab_pin.sym} 270 200 0 1 {name=l16 lab=VSS}
 T {matched to MAP} 280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MR L=0.5 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MR L=1 W=44 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l17 lab=DB}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=YCM}
 C {lab_pin.sym} 520 230 0 1 {name=l19 lab=SD}
 C {lab_pin.sym} 520 200 0 1 {name=l20 lab=VSS}
-T {reference, 1.125 times MAP plus MAN sets the level} 530 240 0 0 0.2 0.2 {}
+T {reference, eleven units against MAP and MAN's eight; the larger ratio makes the set swing less sensitive to mirror mismatch} 530 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MD L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 170 0 1 {name=l21 lab=SE}
 C {lab_pin.sym} 730 200 0 0 {name=l22 lab=NB}
@@ -52,37 +52,37 @@ C {lab_pin.sym} 770 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 770 200 0 1 {name=l24 lab=VSS}
 T {three quarters of a unit, triples the upward rate with no swing} 780 240 0 0 0.2 0.2 {}
 T {OUTPUT TO TG} -40 320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPA L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MPA L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=DA}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=DA}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VDD}
-T {lvt loads leave the rectifier in saturation at 1.6 V, widths scaled with MD} 30 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 400 0 0 {name=MPB L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt loads leave the rectifier in saturation at 1.6 V; L=2 doubles the area and the overdrive of all six mirror devices, which halves their current mismatch} 30 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 400 0 0 {name=MPB L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 370 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 230 400 0 0 {name=l30 lab=DB}
 C {lab_pin.sym} 270 430 0 1 {name=l31 lab=DB}
 C {lab_pin.sym} 270 400 0 1 {name=l32 lab=VDD}
 T {diode of the reference side, as MPA} 280 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MPO L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=MPO L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 480 400 0 0 {name=l34 lab=DB}
 C {lab_pin.sym} 520 430 0 1 {name=l35 lab=TG}
 C {lab_pin.sym} 520 400 0 1 {name=l36 lab=VDD}
 T {charges TG while the swing is low} 530 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 400 0 0 {name=MPM L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 400 0 0 {name=MPM L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 370 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 730 400 0 0 {name=l38 lab=DA}
 C {lab_pin.sym} 770 430 0 1 {name=l39 lab=DM}
 C {lab_pin.sym} 770 400 0 1 {name=l40 lab=VDD}
 T {mirrors the rectifier side down to MNM} 780 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MNM L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MNM L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l41 lab=DM}
 C {lab_pin.sym} 980 400 0 0 {name=l42 lab=DM}
 C {lab_pin.sym} 1020 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 400 0 1 {name=l44 lab=VSS}
 T {diode of that mirror, same size as MNO} 1030 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MNO L=1 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 400 0 0 {name=MNO L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 370 0 1 {name=l45 lab=TG}
 C {lab_pin.sym} 1230 400 0 0 {name=l46 lab=DM}
 C {lab_pin.sym} 1270 430 0 1 {name=l47 lab=VSS}
