@@ -91,9 +91,9 @@ HALF_LOCAL = ("X",)             # reached from the X bank above, not from the co
 
 # CROSS-COUPLED PAIR, left to right (lucai_pair)
 # MA and MB alternate finger by finger, ABBA, with a shorted finger at each end.
-PAIR_A = ("MA", "nfetlvt", 1, 4, 0.15, "YP", "YN", "S", "VSS")
-PAIR_B = ("MB", "nfetlvt", 1, 4, 0.15, "YN", "YP", "S", "VSS")
-PAIR_DUMMY = ("MD", "nfetlvt", 1, 4, 0.15, "S", "S", "S", "VSS")
+PAIR_A = ("MA", "nfetlvt", 1, 3, 0.15, "YP", "YN", "S", "VSS")
+PAIR_B = ("MB", "nfetlvt", 1, 3, 0.15, "YN", "YP", "S", "VSS")
+PAIR_DUMMY = ("MD", "nfetlvt", 1, 3, 0.15, "S", "S", "S", "VSS")
 PAIR_DEVICES = (
     ("MP", "pfet", 1, 2, 0.5, "PT", "PT", "VDD", "VDD"),
     ("MRS", "nfet", 1, 1, 0.15, "PT", "EN", "TR", "VSS"),
