@@ -16,7 +16,7 @@ RST_N releases the divider, and a binary search over CODE0..CODE4 picks the code
 | Block | Contents |
 |---|---|
 | lucai_half | M1 (10/0.15 lvt) transconductor at 30 PB units, M2 follower (24/0.15 lvt, own p-well, body at X), Rf of 18 kohm from G to X, level shift into G from M6 (0.8 PB unit) and RLS (72 kohm to VDD), less M8 (3/1 nfet on PB), which conducts only at the high supply, M5 sink of 13 NB units at X, M7 returning half the tail into Y, 20 fixed MIM units on X and none on Y, where wiring and devices carry the capacitance |
-| lucai_pair | cross-coupled 28/0.15 lvt pair on Y, enable switch above a 24-unit tail on TG, and a one-unit replica that sets PT |
+| lucai_pair | cross-coupled 21/0.15 lvt pair on Y, enable switch above a 24-unit tail on TG, and a one-unit replica that sets PT |
 | lucai_level | rectifying pair (two lvt devices of four 4/1 units on YP and YN against one of eleven units on their common mode) into a current-mode integrator on TG, its six mirror devices at 12/2, with a 7.4 kohm and 0.8 pF loop filter; with EN low the detector is off and TG rests on NB |
 | lucai_bankx, lucai_bank | 5-bit banks of the 1.85 um MIM unit, 2, 4, 7, 14 and 28 units on X and 1, 2, 4, 7 and 14 on Y, with nfet switches of 0.6 um a unit |
 | lucai_bias | beta multiplier with a resistor of two 82-unit MIM plates switched at REF, level-sensitive start-up, NB diode of W/L 8 |

@@ -4,7 +4,7 @@ The code-31 margin at ss_hot had to rise from about 1.58 (nominal) towards 1.8 w
 
 At the start tail the pair carries only about 62 uA a side at ss_hot, so it already runs in weak inversion (gm/Id near 17.5 /V at 28 um). Half as wide again raised gm by 3%. Its capacitance on Y lowered code 31 from 448 to 427 MHz, and the resonator's loss at Y rose by 9% (0.644 to 0.703 mS), because the conductance of the Ls-Rs branch grows as the frequency falls. Longer channels and regular-Vt devices lose more gm/Id than they save in output conductance.
 
-The runs were scratch copies of the margin deck at ss_hot without mismatch, on the extracted core of the 28 um pair with only the two pair devices resized in the netlist, run with signoff's ngspice settings. 
+The runs were scratch copies of the margin deck at ss_hot without mismatch, on the extracted core of the 28 um pair with only the two pair devices resized in the netlist, run with signoff's ngspice settings.
 | MA, MB | gm (mS) | Margin, code 0 | Margin, code 31 | f code 31 (MHz) |
 |---|---|---|---|---|
 | 14 um, L 0.15 um | 0.989 | 2.00 | 1.58 | 470.2 |
