@@ -11,11 +11,11 @@ LUCAI core alone: resonator Q and inductance at Y with Rf and with Rf bypassed f
 vdd vdd 0 {vdd}
 
 * BIAS
-* NB: the unit nfet diode of lucai_bias (W 8, L 1, two fingers); PB: its pfet diode (W 4, L 1)
+* NB: the unit nfet diode of lucai_bias (W 8, L 1, two fingers); PB: its pfet diode (four units of W 4, L 1)
 inb vdd nbdiode {inb}
 xdn nbdiode nbdiode 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2
 ipb pbdiode 0 {ipb}
-xdp pbdiode pbdiode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
+xdp pbdiode pbdiode vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=16 nf=4
 * For AC, PB and NB are held at the diodes' voltages, as the bias cell's filter holds them in the whole circuit
 epb pb 0 pbdiode 0 1
 enb nb 0 nbdiode 0 1

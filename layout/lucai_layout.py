@@ -57,9 +57,9 @@ HALF_DEVICES = (
     ("M1", "nfetlvt", 5, 10, 0.15, "Y", "G", "VSS", "VSS"),
     ("M7", "pfet", 12, 24, 0.5, "Y", "PT", "VDD", "VDD"),
     ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),
-    ("M2", "nfetlvt", 6, 24, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
+    ("M2", "nfetlvt", 4, 16, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
     ("M3", "pfet", 1, 4, 1, "X", "PB", "VDD", "VDD"),
-    ("M5", "nfet", 13, 104, 1, "X", "NB", "VSS", "VSS"),
+    ("M5", "nfet", 18, 144, 1, "X", "NB", "VSS", "VSS"),
 )
 # Y lowest, so that its many drain risers cross no track, and X next. The Y track
 # ends where the X track begins, so neither crosses the other. None leaves a track free.
@@ -85,7 +85,7 @@ RES_HEAD_INSET = 0.5
 HALF_RES_DETOUR = {"X": "M2"}
 # Fixed unit arrays: top net, units, rows, and the device that the array sits above.
 # A count that fills no whole row leaves the last row short, and zero draws nothing.
-HALF_MIMS = (("X", 20, 2, "M2"), ("Y", 0, 1, "M7"))
+HALF_MIMS = (("X", 12, 2, "M2"), ("Y", 0, 1, "M7"))
 HALF_MIM_RING = True            # matches the edge units to the banks'; costs X about 2.6 fF
 HALF_LOCAL = ("X",)             # reached from the X bank above, not from the core's column
 

@@ -51,8 +51,9 @@ def test_low_duty_is_not_high_duty(tmp_path):
 
 
 def test_codes_in_order(tmp_path, monkeypatch):
-    t = np.linspace(1.6e-6, 2.15e-6, 200001)
-    first = t < 1.75e-6
+    (start, step), (_, stop) = bench_buffer.WINDOWS[0], bench_buffer.WINDOWS[31]
+    t = np.linspace(start, stop, 200001)
+    first = t < step
     ck = np.where(first, clock(t, 800e6, 0.5), clock(t, 480e6, 0.45))
     out = np.where(first, clock(t, 100e6, 0.5), clock(t, 60e6, 0.5))
     write_record(tmp_path / "buffer.dat", ck, out, t)

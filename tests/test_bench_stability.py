@@ -66,7 +66,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_both_codes_from_one_record(tmp_path, monkeypatch):
     # code 0 settles in 10 ns after its step, code 31 in 30 ns; the kicks decay alike
-    t = np.arange(1.2e-6, 2.75e-6, 10e-12)
+    t = np.arange(bench_stability.PARTS[0][0] - 0.5e-6, bench_stability.PARTS[31][2], 10e-12)
     rows = [" time v(yp) v(yn)"]
     yp, yn = np.zeros(t.size), np.zeros(t.size)
     for code, (kick, step, stop) in bench_stability.PARTS.items():
@@ -88,7 +88,7 @@ def test_both_codes_from_one_record(tmp_path, monkeypatch):
 
 
 def test_record_without_code31_part_fails(tmp_path, monkeypatch):
-    t = np.arange(1.2e-6, 2.0e-6, 10e-12)
+    t = np.arange(bench_stability.PARTS[0][0] - 0.5e-6, bench_stability.PARTS[0][2], 10e-12)
     rows = [" time v(yp) v(yn)"] + [f" {a:.9e} 0.5 0.5" for a in t]
     (tmp_path / "stability.dat").write_text("\n".join(rows) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

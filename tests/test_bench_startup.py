@@ -36,8 +36,8 @@ def test_garbled_record_fails(tmp_path):
 
 def two_starts(path, tau0, tau31, amplitude0=0.1, amplitude31=0.06):
     # EN rises for code 0, falls, and rises again for code 31, as in the startup deck
-    t = np.arange(1.25e-6, 2.3e-6, 10e-12)
-    (on0, off0), (on31, _) = bench_startup.PARTS[0], bench_startup.PARTS[31]
+    (on0, off0), (on31, stop) = bench_startup.PARTS[0], bench_startup.PARTS[31]
+    t = np.arange(on0 - 50e-9, stop, 10e-12)
     first = np.where((t >= on0) & (t < off0), amplitude0 * (1 - np.exp(-(t - on0) / tau0)), 0.0)
     second = np.where(t >= on31, amplitude31 * (1 - np.exp(-(t - on31) / tau31)), 0.0)
     v = (first + second + 1e-5) * np.sin(2 * math.pi * 600e6 * t)

@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {gm1 3.3 mS at 0.3 mA} 30 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=M2 L=0.15 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=M2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 230 0 0 0 {name=l6 lab=Y}
 C {lab_pin.sym} 270 30 0 1 {name=l7 lab=X}
 C {lab_pin.sym} 270 0 0 1 {name=l8 lab=X}
-T {24 um at two thirds of the former current, the same gm with Y about 50 mV lower for M4 at ss, 1.6 V, 105 C; body at X in its own p-well} 280 40 0 0 0.2 0.2 {}
+T {wide for a low Vgs, body at X in its own p-well} 280 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=RF W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=G}
 C {lab_pin.sym} 500 30 0 1 {name=l10 lab=X}
@@ -36,12 +36,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l13 lab=PB}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=Y}
 C {lab_pin.sym} 20 200 0 1 {name=l15 lab=VDD}
 T {30 units into M1, L=0.5 for headroom at ss} 30 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M5 L=1 W=104 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=M5 L=1 W=144 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 170 0 1 {name=l16 lab=X}
 C {lab_pin.sym} 230 200 0 0 {name=l17 lab=NB}
 C {lab_pin.sym} 270 230 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 270 200 0 1 {name=l19 lab=VSS}
-T {13 units, sinks M2, M3, M6 and RLS; cut from 18 to take a third off M2's current} 280 240 0 0 0.2 0.2 {}
+T {18 units, sinks M2, M3, M6 and RLS, less M8} 280 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 200 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 480 200 0 0 {name=l21 lab=PB}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 1520 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l40 lab=VSS}
 T {conducts only where PB sits well above VSS (1.95 V), takes about 9 uA off the level shift there to keep M5 and the tail out of triode at ff, 105 C} 1530 240 0 0 0.2 0.2 {}
 T {FIXED CAPACITANCE} -40 320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CX[19:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CX[11:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l35 lab=X}
 C {lab_pin.sym} 0 430 0 1 {name=l36 lab=VSS}
-T {20 units, the drawn core adds about 55 fF of wiring here} 30 440 0 0 0.2 0.2 {}
+T {12 units, the drawn core adds about 55 fF of wiring here. Fewer units raise code 0 more than code 31} 30 440 0 0 0.2 0.2 {}

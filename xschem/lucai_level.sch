@@ -27,24 +27,24 @@ C {lab_pin.sym} 500 -30 0 1 {name=l7 lab=YCM}
 C {lab_pin.sym} 500 30 0 1 {name=l8 lab=VSS}
 T {filters the second harmonic} 530 40 0 0 0.2 0.2 {}
 T {RECTIFYING PAIR} -40 120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MAP L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=MAP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l9 lab=DA}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=YP}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=SD}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=VSS}
-T {four 4 um units, W/L of 16 keeps it in weak inversion where the set swing varies least; 8 um2 each against 2 for about 1 mV of offset} 30 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=MAN L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {small, it loads Y. Four 4 by 1 um units matched better but cost 11% of code 0} 30 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=MAN L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 170 0 1 {name=l13 lab=DA}
 C {lab_pin.sym} 230 200 0 0 {name=l14 lab=YN}
 C {lab_pin.sym} 270 230 0 1 {name=l15 lab=SD}
 C {lab_pin.sym} 270 200 0 1 {name=l16 lab=VSS}
 T {matched to MAP} 280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MR L=1 W=44 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MR L=0.5 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l17 lab=DB}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=YCM}
 C {lab_pin.sym} 520 230 0 1 {name=l19 lab=SD}
 C {lab_pin.sym} 520 200 0 1 {name=l20 lab=VSS}
-T {reference, eleven units against MAP and MAN's eight; the larger ratio makes the set swing less sensitive to mirror mismatch} 530 240 0 0 0.2 0.2 {}
+T {reference, 1.125 times MAP plus MAN sets the level} 530 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MD L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 170 0 1 {name=l21 lab=SE}
 C {lab_pin.sym} 730 200 0 0 {name=l22 lab=NB}
