@@ -53,7 +53,7 @@ RESONATOR_NETS = ("X", "Y")
 # at M2, and M2 joins the Y group to the X group.
 HALF_DEVICES = (
     ("M6", "pfet", 1, 3.2, 1, "G", "PB", "VDD", "VDD"),
-    ("M8", "nfet", 1, 3, 1, "G", "PB", "VSS", "VSS"),
+    ("M8", "nfet", 1, 4, 1, "G", "PB", "VSS", "VSS"),
     ("M1", "nfetlvt", 5, 10, 0.15, "Y", "G", "VSS", "VSS"),
     ("M7", "pfet", 12, 24, 0.5, "Y", "PT", "VDD", "VDD"),
     ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),

@@ -65,12 +65,12 @@ C {lab_pin.sym} 1230 200 0 0 {name=l32 lab=PT}
 C {lab_pin.sym} 1270 230 0 1 {name=l33 lab=Y}
 C {lab_pin.sym} 1270 200 0 1 {name=l34 lab=VDD}
 T {returns half the pair's tail} 1280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M8 L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l37 lab=G}
 C {lab_pin.sym} 1480 200 0 0 {name=l38 lab=PB}
 C {lab_pin.sym} 1520 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l40 lab=VSS}
-T {conducts only where PB sits well above VSS (1.95 V), takes about 9 uA off the level shift there to keep M5 and the tail out of triode at ff, 105 C} 1530 240 0 0 0.2 0.2 {}
+T {conducts only where PB sits well above VSS (1.95 V), takes about 12 uA off the level shift there to keep M5 out of triode at ff, 105 C. At 3 um M5 kept only 30 mV} 1530 240 0 0 0.2 0.2 {}
 T {FIXED CAPACITANCE} -40 320 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CX[7:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l35 lab=X}
