@@ -148,11 +148,17 @@ def rise_time(t, v, enable, fraction=0.9, final_cycles=40, least=5e-3, drift=0.1
 def recovery_time(t, v, step, settled_start, settled_stop, band=0.1):
     """Time from a step until the peak amplitude is back within band of its settled value and stays there.
 
-    The settled value is the mean of the peaks between settled_start and settled_stop, after the step.
+    The settled value is the mean of the peaks between settled_start and settled_stop, after the step. The
+    signal's mean over that window is taken off first, because an offset between the halves would otherwise
+    split the positive and negative peaks by more than the band.
     """
     if not step < settled_start < settled_stop:
         raise MeasureError("the settled window must follow the step")
-    times, amplitude = cycle_amplitudes(t, v, start=step)
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    level = v[(t >= settled_start) & (t <= settled_stop)]
+    if level.size < 2:
+        raise MeasureError("the settled window holds no samples")
+    times, amplitude = cycle_amplitudes(t, v - float(np.mean(level)), start=step)
     settled = amplitude[(times >= settled_start) & (times <= settled_stop)]
     if settled.size < 4:
         raise MeasureError(f"{settled.size} peaks in the settled window")

@@ -125,6 +125,13 @@ def test_recovery_of_known_envelope():
     assert measure.recovery_time(t, v, 100e-9, 250e-9, 400e-9) == pytest.approx(80e-9, abs=1.5e-9)
 
 
+def test_recovery_with_an_offset_between_the_halves():
+    # an offset of half the swing would put every other peak outside a 10% band around zero
+    t, v = recovering(190e-9, dip=0.1)
+    assert measure.recovery_time(t, v + 0.02, 100e-9, 250e-9, 400e-9) == pytest.approx(80e-9, abs=1.5e-9)
+    assert measure.recovery_time(t, v - 0.02, 100e-9, 250e-9, 400e-9) == pytest.approx(80e-9, abs=1.5e-9)
+
+
 def test_recovery_orders_two_climbs():
     t, v = recovering(160e-9, dip=0.1)
     fast = measure.recovery_time(t, v, 100e-9, 250e-9, 400e-9)
