@@ -114,19 +114,21 @@ C {lab_pin.sym} 2120 -70 0 1 {name=l65 lab=RES_TOP}
 C {lab_pin.sym} 2120 -100 0 1 {name=l66 lab=VSS}
 T {PCORE must stay the dominant pole. With C3 slower than PCORE the loop rings for microseconds. The gates of M3 and M4 (2 pF) now hold it, so no MOS capacitor is added.} 1020 20 0 0 0.2 0.2 {}
 T {START-UP} 1020 160 0 0 0.35 0.35 {}
-T {M7 pulls START up with a trickle. While the loop carries less than that, M5 feeds current from the PCORE diode into NCORE. Once the loop runs, M6 pulls START to VSS and M5 is off. With REF stopped, the loop is held at about the trickle.} 1020 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M7 pulls START up with a trickle. While the loop carries less than twice that, M5 feeds current from the PCORE diode into NCORE. Once the loop runs, M6 pulls START to VSS and M5 is off. With REF stopped, the loop is held at about twice the trickle.} 1020 195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 1 {name=l71 lab=PCORE}
 C {lab_pin.sym} 1080 300 0 0 {name=l72 lab=START}
 C {lab_pin.sym} 1120 330 0 1 {name=l73 lab=NCORE}
 C {lab_pin.sym} 1120 300 0 1 {name=l74 lab=VSS}
 T {feeds NCORE from PCORE} 1060 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=M6 L=8 W=3.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {LVT W=4: a W=0.42 device passed less than the trickle at ss, -40 C and held the start for 1 us} 1060 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=M6 L=8 W=1.575 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 1 {name=l75 lab=START}
 C {lab_pin.sym} 1280 300 0 0 {name=l76 lab=NCORE}
 C {lab_pin.sym} 1320 330 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1320 300 0 1 {name=l78 lab=VSS}
-T {copy of M1, senses the loop, resized with it} 1260 345 0 0 0.2 0.2 {}
+T {half of M1, senses the loop, resized with it} 1260 345 0 0 0.2 0.2 {}
+T {START falls at twice the trickle, so the start-up carries the loop further} 1260 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=M7 L=20 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1480 300 0 0 {name=l80 lab=VSS}
@@ -143,14 +145,15 @@ C {sky130_fd_pr/res_high_po.sym} 2300 -300 0 0 {name=R1 W=0.35 L=80 model=res_hi
 C {lab_pin.sym} 2300 -330 0 1 {name=l95 lab=PCORE}
 C {lab_pin.sym} 2300 -270 0 1 {name=l96 lab=PFILT}
 C {lab_pin.sym} 2280 -300 0 0 {name=l97 lab=VSS}
-T {75 kohm with the gates of M10 and M11, 120 ns} 2260 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=M10 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {75 kohm with the gates of M10 and M11, about 70 ns} 2260 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=M10 L=6.12 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -330 0 1 {name=l102 lab=VDD}
 C {lab_pin.sym} 2680 -300 0 0 {name=l103 lab=PFILT}
 C {lab_pin.sym} 2720 -270 0 1 {name=l104 lab=NB}
 C {lab_pin.sym} 2720 -300 0 1 {name=l105 lab=VDD}
-T {two copies of M3, same L and fingers} 2660 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -300 0 0 {name=M11 L=8 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {each of the W/L of M3, same finger width} 2660 -255 0 0 0.2 0.2 {}
+T {Shorter than M3 because at L=8 their gates behind R1 slowed the settling of PB to 0.25 us, and their offset adds little to PB. L=6.12 rather than 6 keeps the NB current of the L=8 pair.} 2660 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -300 0 0 {name=M11 L=6.12 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2920 -330 0 1 {name=l106 lab=VDD}
 C {lab_pin.sym} 2880 -300 0 0 {name=l107 lab=PFILT}
 C {lab_pin.sym} 2920 -270 0 1 {name=l108 lab=NB}
