@@ -27,7 +27,7 @@ The bias bench (`signoff sim signoff/lucai.toml bias`, schematic bias) gives the
 | Ripple on NB and PB, worst corner (ff_hot) | 0.17 mV | 0.25 mV |
 | NB unit current held with REF stopped, tt | 0.73 uA | 1.67 uA |
 
-The ripple grew because R1 now filters with about 70 ns instead of 120 ns. With REF stopped the loop is held at about twice the trickle and stays as quiet as before (NB unit current 23.5 nA peak to peak at tt, against 25.3 nA). The planted fault on the gate of M7 still leaves the loop off with a settled supply (settling 6.0 us at tt and ss_hot).
+The ripple grew because R1 now filters with about 70 ns instead of 120 ns. Once the loop runs, M6 at half of M1 still holds START well below NCORE. At ff_cold, the corner where it sits highest, START is at 0.12 to 0.24 V over 40 mismatch samples with NCORE at 0.65 V or more (scratch deck), so M5 stays off. With REF stopped the loop is held at about twice the trickle and stays as quiet as before (NB unit current 23.5 nA peak to peak at tt, against 25.3 nA). The planted fault on the gate of M7 still leaves the loop off with a settled supply (settling 6.0 us at tt and ss_hot).
 
 Several other changes were tried in the same scratch deck and dropped.
 
