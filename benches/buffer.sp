@@ -1,7 +1,7 @@
 LUCAI buffer into the divider at codes 0 and 31
 .include "../spice/lucai_core.spice"
 .option num_threads=1
-.param ten=1.8u trst=1.9u tcode=2.25u
+.param ten=1.3u trst=1.4u tcode=1.75u
 
 * SUPPLIES
 * The buffer and the divider have supplies of their own, so that each one's current can be read.
@@ -22,7 +22,7 @@ vrstin rstin 0 pwl(0 0 {trst} 0 {trst + 100p} {vdd})
 xdrst rstin 0 0 vdrive vdrive rst_n sky130_fd_sc_hd__buf_2
 
 * CODE
-* Code 0 until tcode, then code 31, which has settled by 2.5 us at every corner
+* Code 0 until tcode, then code 31, which has settled by 2.0 us at every corner
 vcode codein 0 pwl(0 0 {tcode} 0 {tcode + 100p} {vdd})
 xdc0 codein 0 0 vdrive vdrive code0 sky130_fd_sc_hd__buf_2
 xdc1 codein 0 0 vdrive vdrive code1 sky130_fd_sc_hd__buf_2
@@ -57,13 +57,13 @@ save v(vdd) v(ck) v(out) i(vbuffer) i(vdivider)
 
 * CODE 0, THEN CODE 31
 * Only the settled oscillation is kept: code 0 from 300 ns after EN, code 31 from 250 ns after its step.
-tran 10p 2.65u 2.1u 50p
+tran 10p 2.15u 1.6u 50p
 let buffer = -1000 * i(vbuffer)
 let divider = -1000 * i(vdivider)
-meas tran buffer_code0_ma avg buffer from=2.1u to=2.25u
-meas tran divider_code0_ma avg divider from=2.1u to=2.25u
-meas tran buffer_code31_ma avg buffer from=2.5u to=2.65u
-meas tran divider_code31_ma avg divider from=2.5u to=2.65u
+meas tran buffer_code0_ma avg buffer from=1.6u to=1.75u
+meas tran divider_code0_ma avg divider from=1.6u to=1.75u
+meas tran buffer_code31_ma avg buffer from=2.0u to=2.15u
+meas tran divider_code31_ma avg divider from=2.0u to=2.15u
 wrdata buffer.dat v(vdd) v(ck) v(out)
 .endc
 .end

@@ -2,7 +2,7 @@ LUCAI resonator: frequency in transient, then loss at Y, the pair's conductance 
 .include "../spice/lucai_core.spice"
 .include "fixture_hold.spice"
 .option num_threads=1
-.param ten=1.8u tcode=2.0u
+.param ten=1.3u tcode=1.5u
 
 * CODE
 * Code 0 until tcode, then code 31
@@ -17,16 +17,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(yp) v(yn) v(pb) v(nb) v(vdd) v(tg)
-tran 10p 2.2u 1.7u 50p
+tran 10p 1.7u 1.2u 50p
 wrdata resonator.dat v(yp) v(yn)
-meas tran pb_v avg v(pb) from=1.8u to=2.2u
-meas tran nb_v avg v(nb) from=1.8u to=2.2u
-meas tran vsupply avg v(vdd) from=1.8u to=2.2u
+meas tran pb_v avg v(pb) from=1.3u to=1.7u
+meas tran nb_v avg v(nb) from=1.3u to=1.7u
+meas tran vsupply avg v(vdd) from=1.3u to=1.7u
 set held_pb = $&pb_v
 set held_nb = $&nb_v
 set supply = $&vsupply
-meas tran tgrun0 avg v(tg) from=1.95u to=2.0u
-meas tran tgrun31 avg v(tg) from=2.12u to=2.2u
+meas tran tgrun0 avg v(tg) from=1.45u to=1.5u
+meas tran tgrun31 avg v(tg) from=1.62u to=1.7u
 set held_tg0 = $&tgrun0
 set held_tg31 = $&tgrun31
 

@@ -26,13 +26,13 @@ set wr_singlescale
 set wr_vecnames
 * The diode currents of the bias cell are what the core-alone bench feeds its copies of those diodes.
 save v(pb) v(nb) v(vdd) v(xp) @m.xbias.xm12.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm14.msky130_fd_pr__pfet_01v8[id]
-tran 1n 2.3u 1.8u 2n
-meas tran x_dc_off_v avg v(xp) from=2.0u to=2.3u
-meas tran pbhold avg v(pb) from=2.0u to=2.3u
-meas tran nbhold avg v(nb) from=2.0u to=2.3u
-meas tran vsupply avg v(vdd) from=2.0u to=2.3u
-meas tran inb_a avg @m.xbias.xm12.msky130_fd_pr__nfet_01v8[id] from=2.0u to=2.3u
-meas tran ipb_a avg @m.xbias.xm14.msky130_fd_pr__pfet_01v8[id] from=2.0u to=2.3u
+tran 1n 1.8u 1.3u 2n
+meas tran x_dc_off_v avg v(xp) from=1.5u to=1.8u
+meas tran pbhold avg v(pb) from=1.5u to=1.8u
+meas tran nbhold avg v(nb) from=1.5u to=1.8u
+meas tran vsupply avg v(vdd) from=1.5u to=1.8u
+meas tran inb_a avg @m.xbias.xm12.msky130_fd_pr__nfet_01v8[id] from=1.5u to=1.8u
+meas tran ipb_a avg @m.xbias.xm14.msky130_fd_pr__pfet_01v8[id] from=1.5u to=1.8u
 set held_pb = $&pbhold
 set held_nb = $&nbhold
 set supply = $&vsupply

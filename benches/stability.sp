@@ -2,7 +2,7 @@ LUCAI common-mode kick and amplitude-loop step on the running core
 .include "../spice/lucai_core.spice"
 .include "fixture_core.spice"
 .option num_threads=1
-.param ten=1.8u tkick=2.2u tcode=2.5u tkick31=2.95u
+.param ten=1.3u tkick=1.7u tcode=2.0u tkick31=2.45u
 
 * CODE
 * Code 0 until tcode, then code 31
@@ -33,17 +33,17 @@ save v(yp) v(yn)
 
 * LEVEL STEPS
 * The set level follows the width ratio of the reference device to the rectifier, so scaling the reference's
-* multiplier by 1.12 steps the set level by about a fifth: at 2.3 us on code 0, back at the code change at
-* 2.5 us, and again at 3.05 us on code 31. Each stop is deleted once met, since its condition stays true.
-stop when time > 2.3u
-tran 10p 3.25u 1.7u 50p
+* multiplier by 1.12 steps the set level by about a fifth: at 1.8 us on code 0, back at the code change at
+* 2.0 us, and again at 2.55 us on code 31. Each stop is deleted once met, since its condition stays true.
+stop when time > 1.8u
+tran 10p 2.75u 1.2u 50p
 delete all
 alter @m.xlevel.xmr.msky130_fd_pr__nfet_01v8_lvt[m] = 1.12
-stop when time > 2.5u
+stop when time > 2.0u
 resume
 delete all
 alter @m.xlevel.xmr.msky130_fd_pr__nfet_01v8_lvt[m] = 1
-stop when time > 3.05u
+stop when time > 2.55u
 resume
 delete all
 alter @m.xlevel.xmr.msky130_fd_pr__nfet_01v8_lvt[m] = 1.12

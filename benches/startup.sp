@@ -2,7 +2,7 @@ LUCAI start-up from the enable edge at codes 0 and 31
 .include "../spice/lucai_core.spice"
 .include "fixture_core.spice"
 .option num_threads=1
-.param ten=1.8u toff=2.15u ten31=2.45u
+.param ten=1.3u toff=1.65u ten31=1.95u
 
 * CODE
 * Code 0 for the first enable, code 31 while EN is low between toff and ten31
@@ -36,15 +36,15 @@ set wr_singlescale
 set wr_vecnames
 
 * SECOND ENABLE
-* EN falls at 2.15 us and rises again at 2.45 us, when code 31 has been set. In the 300 ns between, the swing
+* EN falls at 1.65 us and rises again at 1.95 us, when code 31 has been set. In the 300 ns between, the swing
 * dies within a few ns and the amplitude control's reset switch puts TG back on NB, so code 31 starts as
 * from a first enable.
 let ramp = @vdd[pwl]
 let supply = ramp[3]
-alter @venin[pwl] = [ 0 0 1.8u 0 1.8001u $&supply 2.15u $&supply 2.1501u 0 2.45u 0 2.4501u $&supply ]
+alter @venin[pwl] = [ 0 0 1.3u 0 1.3001u $&supply 1.65u $&supply 1.6501u 0 1.95u 0 1.9501u $&supply ]
 
 save v(yp) v(yn) @m.xrm4.msky130_fd_pr__pfet_01v8[vds] @m.xrm4.msky130_fd_pr__pfet_01v8[vdsat] @m.xrm5.msky130_fd_pr__nfet_01v8[vds] @m.xrm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xrtail.msky130_fd_pr__nfet_01v8[vds] @m.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 2.8u 1.75u 50p
+tran 10p 2.3u 1.25u 50p
 wrdata startup.dat v(yp) v(yn)
 
 * HEADROOM
@@ -52,11 +52,11 @@ wrdata startup.dat v(yp) v(yn)
 let room_m4 = abs(@m.xrm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrm4.msky130_fd_pr__pfet_01v8[vdsat])
 let room_m5 = abs(@m.xrm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrm5.msky130_fd_pr__nfet_01v8[vdsat])
 let room_tail = abs(@m.xrtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrtail.msky130_fd_pr__nfet_01v8[vdsat])
-meas tran headroom_m4_code0_v min room_m4 from=2.0u to=2.15u
-meas tran headroom_m5_code0_v min room_m5 from=2.0u to=2.15u
-meas tran headroom_tail_code0_v min room_tail from=2.0u to=2.15u
-meas tran headroom_m4_code31_v min room_m4 from=2.65u to=2.8u
-meas tran headroom_m5_code31_v min room_m5 from=2.65u to=2.8u
-meas tran headroom_tail_code31_v min room_tail from=2.65u to=2.8u
+meas tran headroom_m4_code0_v min room_m4 from=1.5u to=1.65u
+meas tran headroom_m5_code0_v min room_m5 from=1.5u to=1.65u
+meas tran headroom_tail_code0_v min room_tail from=1.5u to=1.65u
+meas tran headroom_m4_code31_v min room_m4 from=2.15u to=2.3u
+meas tran headroom_m5_code31_v min room_m5 from=2.15u to=2.3u
+meas tran headroom_tail_code31_v min room_tail from=2.15u to=2.3u
 .endc
 .end

@@ -2,7 +2,7 @@ LUCAI tuning: all 32 codes in one transient after the bias settles
 .include "../spice/lucai_core.spice"
 .include "fixture_core.spice"
 .option num_threads=1
-.param ten=1.8u tcode=2.1u tseg=60n
+.param ten=1.3u tcode=1.6u tseg=60n
 
 * CODE STEPS
 * Each bit is a square wave of twice the period of the bit below, so the code counts up by one every segment.
@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(yp) v(yn)
-tran 10p 4.05u 2.05u 50p
+tran 10p 3.55u 1.55u 50p
 wrdata tune.dat v(yp) v(yn)
 .endc
 .end

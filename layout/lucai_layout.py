@@ -85,7 +85,7 @@ RES_HEAD_INSET = 0.5
 HALF_RES_DETOUR = {"X": "M2"}
 # Fixed unit arrays: top net, units, rows, and the device that the array sits above.
 # A count that fills no whole row leaves the last row short, and zero draws nothing.
-HALF_MIMS = (("X", 8, 2, "M2"), ("Y", 0, 1, "M7"))
+HALF_MIMS = (("X", 6, 2, "M2"), ("Y", 0, 1, "M7"))
 HALF_MIM_RING = True            # matches the edge units to the banks'; costs X about 2.6 fF
 HALF_LOCAL = ("X",)             # reached from the X bank above, not from the core's column
 

@@ -6,7 +6,7 @@ from . import measure
 from .measure import MeasureError
 
 # Settled windows of the one transient, code 0 before the step at 1.75 us and code 31 after it
-WINDOWS = {0: (2.1e-6, 2.25e-6), 31: (2.5e-6, 2.65e-6)}
+WINDOWS = {0: (1.6e-6, 1.75e-6), 31: (2.0e-6, 2.15e-6)}
 RATIO = 8
 RATIO_TOLERANCE = 0.01
 

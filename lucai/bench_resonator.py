@@ -11,8 +11,8 @@ from .measure import MeasureError
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0  # drain noise factor taken for the short-channel pair
 OFFSET_HZ = 1e6
-WINDOWS = {0: (1.95e-6, 2.0e-6), 31: (2.12e-6, 2.2e-6)}
-CODE_STEP_S = 2.0e-6
+WINDOWS = {0: (1.45e-6, 1.5e-6), 31: (1.62e-6, 1.7e-6)}
+CODE_STEP_S = 1.5e-6
 
 
 def zero_phase(frequency, real, imag):

@@ -5,13 +5,13 @@ import numpy as np
 from . import measure
 from .measure import MeasureError
 
-KICK_S = 2.2e-6
+KICK_S = 1.7e-6
 SPAN_S = 50e-9
-STEP_S = 2.3e-6
+STEP_S = 1.8e-6
 FINAL_CYCLES = 40
 
 # One transient: code 0 kicked and stepped, then code 31 from 2.0 us (kick, level step, end of its part)
-PARTS = {0: (2.2e-6, 2.3e-6, 2.5e-6), 31: (2.95e-6, 3.05e-6, 3.25e-6)}
+PARTS = {0: (1.7e-6, 1.8e-6, 2.0e-6), 31: (2.45e-6, 2.55e-6, 2.75e-6)}
 
 
 def common_mode(t, yp, yn, period):

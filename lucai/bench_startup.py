@@ -4,7 +4,7 @@ from . import measure
 from .measure import MeasureError
 
 # One transient: EN rises for code 0, falls, and rises again for code 31 (enable edge, end of that part)
-PARTS = {0: (1.8e-6, 2.15e-6), 31: (2.45e-6, 2.8e-6)}
+PARTS = {0: (1.3e-6, 1.65e-6), 31: (1.95e-6, 2.3e-6)}
 ENABLE_S = PARTS[0][0]
 
 

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import measure
 
-CODE_START_S = 2.1e-6
+CODE_START_S = 1.6e-6
 SEGMENT_S = 60e-9
 SETTLE_S = 30e-9
 CODES = 32

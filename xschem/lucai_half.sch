@@ -72,7 +72,7 @@ C {lab_pin.sym} 1520 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l40 lab=VSS}
 T {conducts only where PB sits well above VSS (1.95 V), takes about 12 uA off the level shift there to keep M5 out of triode at ff, 105 C. At 3 um M5 kept only 30 mV} 1530 240 0 0 0.2 0.2 {}
 T {FIXED CAPACITANCE} -40 320 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CX[7:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CX[5:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=l35 lab=X}
 C {lab_pin.sym} 0 430 0 1 {name=l36 lab=VSS}
-T {8 units, the drawn core adds about 55 fF of wiring here. Fewer units raise code 0 more than code 31} 30 440 0 0 0.2 0.2 {}
+T {6 units, the drawn core adds about 55 fF of wiring here. Fewer units raise code 0 more than code 31} 30 440 0 0 0.2 0.2 {}

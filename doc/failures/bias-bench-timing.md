@@ -6,4 +6,4 @@ The figures showed it. At ss_cold the tune bench read no swing at code 0, becaus
 
 ## Fix
 
-Every bench that reads Y now raises EN at 1.8 us, and its windows moved by 0.5 us with it. The rfq bench reads the bias currents from 2.0 to 2.3 us, and signoff/lucai_core.toml's currents were read again from it. The cost is about 10 to 15% more CPU time in each of those benches.
+Every bench that reads Y first moved EN to 1.8 us, with its windows, at a cost of 10 to 15% more CPU time in each. The bias was then made to settle faster ("lucai_bias: output mirror gates and a low hand-over hold PB back"), with PB within 2 mV by 1.03 us at every corner in the same scratch deck, and the benches went back to EN at 1.3 us.
