@@ -55,7 +55,7 @@ HALF_DEVICES = (
     ("M6", "pfet", 1, 3.2, 1, "G", "PB", "VDD", "VDD"),
     ("M8", "nfet", 1, 4, 1, "G", "PB", "VSS", "VSS"),
     ("M1", "nfetlvt", 5, 10, 0.15, "Y", "G", "VSS", "VSS"),
-    ("M7", "pfet", 14, 28, 0.5, "Y", "PT", "VDD", "VDD"),
+    ("M7", "pfet", 12, 24, 0.5, "Y", "PT", "VDD", "VDD"),
     ("M4", "pfet", 30, 60, 0.5, "Y", "PB", "VDD", "VDD"),
     ("M2", "nfetlvt", 4, 16, 0.15, "VDD", "Y", "X", "X"),    # alone in its p-well
     ("M3", "pfet", 1, 4, 1, "X", "PB", "VDD", "VDD"),
@@ -98,7 +98,7 @@ PAIR_DEVICES = (
     ("MP", "pfet", 1, 2, 0.5, "PT", "PT", "VDD", "VDD"),
     ("MRS", "nfet", 1, 1, 0.15, "PT", "EN", "TR", "VSS"),
     ("MR", "nfet", 1, 4, 0.5, "TR", "TG", "VSS", "VSS"),    # one tail finger
-    ("MT", "nfet", 28, 112, 0.5, "T", "TG", "VSS", "VSS"),
+    ("MT", "nfet", 24, 96, 0.5, "T", "TG", "VSS", "VSS"),
     ("MS", "nfet", 4, 8, 0.15, "S", "EN", "T", "VSS"),
     PAIR_DUMMY, "chain", PAIR_DUMMY,
 )

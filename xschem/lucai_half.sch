@@ -59,12 +59,12 @@ C {lab_pin.sym} 1000 170 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 1000 230 0 1 {name=l29 lab=G}
 C {lab_pin.sym} 980 200 0 0 {name=l30 lab=VSS}
 T {72 kohm, the part that falls with temperature, for M4 at ss_cold} 1030 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 200 0 0 {name=M7 L=0.5 W=28 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 200 0 0 {name=M7 L=0.5 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 170 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1230 200 0 0 {name=l32 lab=PT}
 C {lab_pin.sym} 1270 230 0 1 {name=l33 lab=Y}
 C {lab_pin.sym} 1270 200 0 1 {name=l34 lab=VDD}
-T {returns half the pair's tail, 14 units} 1280 240 0 0 0.2 0.2 {}
+T {returns half the pair's tail, 12 units} 1280 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=M8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l37 lab=G}
 C {lab_pin.sym} 1480 200 0 0 {name=l38 lab=PB}

@@ -30,12 +30,12 @@ C {lab_pin.sym} 480 0 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=T}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=VSS}
 T {enable above the tail, so TG is not kicked} 530 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MT L=0.5 W=112 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MT L=0.5 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 1 {name=l13 lab=T}
 C {lab_pin.sym} 730 0 0 0 {name=l14 lab=TG}
 C {lab_pin.sym} 770 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 770 0 0 1 {name=l16 lab=VSS}
-T {tail, 28 units of 4 um. The start tail sets the margin at code 31, and 1.75 times 24 units runs a 205 MHz mode at ff_cold} 780 40 0 0 0.2 0.2 {}
+T {tail, 24 units of 4 um. At 28 units the start burst left the core dead for 100 ns or more at ss} 780 40 0 0 0.2 0.2 {}
 T {REPLICA FOR PT} -40 120 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MR L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=TR}
