@@ -159,3 +159,153 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        circuit fault on the bias bench.
      - CPU minutes per bench in the README; the speed note. `.ci/run` of commit 8668914 in a fresh clone: 16.7
        minutes on 8 cores, 115 CPU minutes
+
+The drawn core was then rerun over corners and mismatch, on its extraction with the bias, amplitude control, buffer and divider on their schematics.
+The tune bench ran at the sixteen pairings of ss and ff, 1.6 and 1.95 V, -40 and 105 C and low and high R and C and at tt with low and high R and C, the startup bench at three of them, every other bench at ff, 1.95 V, 105 C with high R and C, and the 40 mismatch samples at slow, 1.6 V, 105 C with low R and C (cases 17 to 22).
+The plan was revised again, and a reading of the revised plan and the lock by arithmetic added cases 23 to 27.
+No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 17
+     - The lock paired slow transistors with high R and C, on the rule that high R and C lower every frequency.
+       With the switched-MIM bias they raise it (code 0 at tt runs 732 MHz with low and 777 MHz with high R and C).
+       Over the sixteen pairings code 0 is lowest at ff, 1.95 V, 105 C with high R and C (662.1 MHz) and at ss,
+       1.6 V, -40 C with low R and C (666.0 MHz), against 718 MHz at the worst locked corner.
+     - high
+     - The lock has five corners. ss_hot and ss_cold take low R and C like ff_cold, and ff_hot (ff, 1.95 V, 105 C,
+       high R and C) is added. The tune and startup benches also run at the fourteen other pairings, tt with low
+       and high R and C included, so 19 pairings in all. The tuning rows aim at 5% to spare at every corner,
+       which the recentred curve of case 26 is to give.
+     - every row at the five corners, FIGURE-PENDING; tune and startup benches at the 19 pairings (the corner
+       crossings note), rows tune_code0 and tune_code31, FIGURE-PENDING
+   * - 18
+     - At slow, 1.6 V, 105 C with low R and C, 12 of the 40 samples ran code 0 below 660 MHz (worst 610.9 MHz) and
+       14 had a code-31 margin under 1.5 (worst 1.34). Code 0 followed PB with a correlation of -0.99. PB moved by
+       21.5 mV (one sigma) with either R and C, set by the beta multiplier's 1 by 2 um core devices and its 2 to
+       4 um mirrors, and with low R and C the frequency followed PB three times as steeply (sigma 36 against
+       12 MHz).
+     - high
+     - lucai_bias is built from matched devices. The mirror pfets M3, M4, M10 and M11 are L=8 and W=16 in four
+       4 um fingers, the nfets M1, M2 and M6 are L=8 at W=3.15, which holds the tt currents, and the PB diode
+       M14 and its feed M13 are four units each. The gates of the long pfets set the PCORE pole, so the MOS
+       capacitors M19 and M20 were removed. The long devices first slowed the bias, so M5 became a 4 um lvt
+       start-up feed, M6 half of M1, and M10 and M11 L=6.12 W=12, which brings PB within 2 mV by 1.03 us at every
+       corner (failure note "lucai_bias: output mirror gates and a low hand-over hold PB back"). A scratch deck
+       with 40 samples at ss_hot gives a PB sigma of 4.66 mV. The steeper slope with low R and C comes from the
+       bias current, which the MIM corner sets more than twice apart (9.6 against 21.5 uA at ss_hot), so it stays,
+       and the matching cuts what it multiplies (failure note "Frequency follows PB more steeply with low R and
+       C").
+     - margin bench at ss_hot, 40 samples, rows margin_f_code0 and margin_gm_code31 with PB printed for each
+       sample (pb_v), FIGURE-PENDING; sigma of PB over the samples, FIGURE-PENDING; a second draw outside CI,
+       FIGURE-PENDING
+   * - 19
+     - At ff, 1.95 V, 105 C with high R and C, M5 ran 53 mV into triode and the tail only 29 mV above V_dsat, and
+       X sat at 0.15 V with EN low. Code 0 fell to 662 MHz there, 9% below the same corner at 1.6 V. At tt,
+       1.95 V, 105 C with high R and C, M5 kept 13 mV. The set swing ran from 41 mV a side (ff_cold) to 69 mV
+       (ss_hot with high R and C), where M4 kept 3 mV.
+     - high
+     - M8, a 4 um by 1 um nfet with its gate on PB, takes current off G only at the high supply, where PB sits
+       well above VSS, so X rises at ff_hot and stays put at 1.6 V. RLS and M6 stay, because without RLS M4 kept
+       only 17 mV at ss_cold (failure note "Level shift without RLS"), and a weak M8 let the core run a 49 MHz
+       relaxation at ff_hot (failure note "Relaxation at ff, 105 C with a weak M8"). A wider M2 at two thirds
+       of its current with M5 cut to 13 units gave M4 more room but cost 9% of code 0 and was taken back
+       (failure note "Follower at two thirds of its current"). The set swing follows temperature, because the
+       rectifier runs near weak inversion, and a larger detector or reference ratio that matched better cost
+       frequency or headroom (doc/attempts, "Set swing in mismatch").
+     - startup bench at the five corners and the 19 pairings, headroom of M4, M5 and the tail at codes 0 and 31
+       and the swing a side, FIGURE-PENDING
+   * - 20
+     - rf_q_gain shorted Rf for DC as well, which put G on X and moved M1 off its operating point. The case without
+       Rf read L = 8.6 uH and Q = 0.013 at ss_hot (gain 96) and Q = 0.069 at ss_cold (gain 25), so the comparison
+       was made against a broken circuit.
+     - medium
+     - The rfq bench bypasses Rf for AC alone. A 1 uF capacitor from G to X is switched in through its resistor
+       (1e12 ohm for the first AC run, 1 milliohm for the second), so both runs share the operating point that Rf
+       sets. The post fits each sweep to a series Ls-Rs branch in parallel with Cp and Gp and prints L and the
+       series loss with and without Rf beside the two Q figures.
+     - rfq bench at the five corners, row rf_q_gain with L and the series loss printed for both runs,
+       FIGURE-PENDING
+   * - 21
+     - A code change can stop the oscillation until the amplitude loop restarts it. After the margin bench's step
+       from code 0 to 31 the swing fell to 2 mV in one sample at ss_hot and to 10 mV at ss_cold, and it came back
+       within 50 to 70 ns. The slowest of the 40 samples took 90 ns, and the trim logic is to wait 3 reference
+       cycles (120 ns) after each bit change. The set swing spread from 40 to 86 mV over the samples, and a
+       sample whose detector sets a small swing stays dead longest.
+     - medium
+     - The margin bench prints recovery_ns, the time after the step until the swing at Y stays within 10% of its
+       settled value, with the settled mean taken off so that an offset between the halves does not split the
+       peaks. Two project rows bound it at 100 ns, recovery at every corner and recovery_samples over the 40
+       samples at ss_hot. The six mirror devices of lucai_level are 12 um by 2 um, which halves their current
+       mismatch and with it part of the spread of the set swing.
+     - margin bench, row recovery at the five corners, FIGURE-PENDING, and row recovery_samples over the 40
+       samples at ss_hot, FIGURE-PENDING; the top bench is not built yet
+   * - 22
+     - Five corners and a top bench at every corner do not fit the old CPU split. The whole circuit costs about
+       69 CPU seconds per simulated microsecond and the top bench needs about 17 us, 20 minutes a corner.
+     - low
+     - The transistor benches are to fit about 95 CPU minutes at five corners, the margin samples included. For
+       that, the startup and stability benches each run in one transient, with the second code after a code
+       change or a second enable, the buffer bench runs in one transient, and the benches that read Y leave the
+       divider out.
+       The top bench's share is case 23.
+     - CPU minutes per bench in the README, transistor benches at the five corners, FIGURE-PENDING
+   * - 23
+     - The top bench simulates about 16.5 us (388 reference cycles and 1 us of counting), 19 CPU minutes a corner
+       at 69 CPU seconds per microsecond and 95 at five corners, and the late-REF case adds 19. With the
+       transistor benches at 110 and the model fault at five corners the run reaches 245 to 265 CPU minutes, more
+       than a 2-core machine has in 120 minutes.
+     - high
+     - Not built yet. The whole circuit is to run at about 54 CPU seconds per microsecond, checked against a
+       10 ps-step run, and the late-REF whole-circuit case becomes a recorded make target outside CI, with the
+       bias bench and the model's calibration holding the late REF in CI. Both belong to the top bench with the
+       trim logic, which is not written and is listed in signoff/pending. The transistor benches are to stay
+       under 95 CPU minutes (case 22).
+     - CPU minutes per bench in the README; the top bench is not built yet (main_every_corner in signoff/pending)
+   * - 24
+     - A PB sigma of 7 mV cannot carry margin_gm_code31 at ss_hot. With low R and C the 40 samples had a mean of
+       1.54 and a sigma of 0.084, of which PB explains all but 0.037, so the worst of 40 stays near 1.44 after
+       matching. The start tail cannot rise, because 1.75 times nominal runs in a 205 MHz mode at ff_cold.
+     - high
+     - The matched bias of case 18 brings the PB sigma under 5 mV. A wider pair did not raise the nominal code-31
+       margin. At the start tail the pair already runs in weak inversion, so its margin stays flat within about 1%
+       from 14 to 28 um and falls to 1.50 at 42 um, whose capacitance lowers code 31 and raises the loss at Y
+       (failure note "Wider pair lowers the margin"). The pair is 21 um in seven 3 um fingers, the peak of that
+       sweep. The tail went from 24 to 28 units, well under the 1.75 times that runs the 205 MHz mode at ff_cold,
+       with M7 at 14 units to return half of it. The margin bench at ss_hot without mismatch then gives 2.14 and
+       1.94 at codes 0 and 31, against 1.83 and 1.65 with 24 units.
+     - margin bench at ss_hot, 40 samples, row margin_gm_code31, FIGURE-PENDING; a second draw outside CI,
+       FIGURE-PENDING
+   * - 25
+     - The specification names schematic transistors for the margin rows and the lock labelled them so, while the
+       samples ran on the extracted core, for which the sizes were set. The schematic core without wiring misses
+       margin_gm_code31.
+     - medium
+     - The lock's descriptions of the margin rows say what runs, 40 samples on the extracted core, whose devices
+       are the schematic's with the drawn wiring added. The samples stay on the extraction because the drawn
+       core's schematic cannot carry ideal wiring capacitors, which LVS refuses.
+     - margin bench, rows margin_gm_code0, margin_gm_code31, margin_f_code0 and margin_f_code31 (40 samples at
+       ss_hot, extracted core)
+   * - 26
+     - The plan's target of r near 1.78 came from a step factor of 1.1. On the drawn core the largest step is
+       about 1.37 times (r - 1)/31, so r = 1.78 would step about 3.4%.
+     - medium
+     - The bank units stay as in case 13, so r stays near 1.6. The fixed MIM on each X node went from 20 to 6
+       units, which raises code 0 more than code 31 and recentres the curve.
+     - tune bench at the five corners and the 19 pairings, rows tune_code0, tune_code31 and tune_step,
+       FIGURE-PENDING
+   * - 27
+     - A circuit fault that moves the model (an Rf of the wrong length) also moves the model's own fit, so
+       model_agreement compares like with like and cal_error stays under 2%. The fault would not be caught.
+     - medium
+     - Not built yet. The planted circuit fault is to be caught by a row whose limit does not move with it, a tune
+       row or a slip that parts the transistors from the model, such as a level reference twice too large. The
+       Verilog-A model and this fault are not written and are listed in signoff/pending.
+     - the planted circuit fault in CI, not built yet (fault-circuit-model in signoff/pending)
