@@ -184,8 +184,10 @@ No requirement was eased.
        high R and C) is added. The tune and startup benches also run at the fourteen other pairings, tt with low
        and high R and C included, so 19 pairings in all. The tuning rows aim at 5% to spare at every corner,
        which the recentred curve of case 26 is to give.
-     - every row at the five corners, FIGURE-PENDING; tune and startup benches at the 19 pairings (the corner
-       crossings note), rows tune_code0 and tune_code31, FIGURE-PENDING
+     - every row at the five corners; code 0 lowest at ss_cold (710.0 MHz) and code 31 highest at ff_cold
+       (490.6 MHz) in the whole sign-off of 03:33 UTC on 2026-12-25; tune and startup benches at the 19
+       pairings in the corner crossings note, every row met, code 0 at least 710.0 MHz and code 31 at most
+       517.8 MHz (ff, 1.95 V, 105 C, low R and C)
    * - 18
      - At slow, 1.6 V, 105 C with low R and C, 12 of the 40 samples ran code 0 below 660 MHz (worst 610.9 MHz) and
        14 had a code-31 margin under 1.5 (worst 1.34). Code 0 followed PB with a correlation of -0.99. PB moved by
@@ -198,14 +200,15 @@ No requirement was eased.
        M14 and its feed M13 are four units each. The gates of the long pfets set the PCORE pole, so the MOS
        capacitors M19 and M20 were removed. The long devices first slowed the bias, so M5 became a 4 um lvt
        start-up feed, M6 half of M1, and M10 and M11 L=6.12 W=12, which brings PB within 2 mV by 1.03 us at every
-       corner (failure note "lucai_bias: output mirror gates and a low hand-over hold PB back"). A scratch deck
-       with 40 samples at ss_hot gives a PB sigma of 4.66 mV. The steeper slope with low R and C comes from the
+       corner (failure note "lucai_bias: output mirror gates and a low hand-over hold PB back"). The margin
+       bench's 40 samples at ss_hot give a PB sigma of 4.63 mV. The steeper slope with low R and C comes from the
        bias current, which the MIM corner sets more than twice apart (9.6 against 21.5 uA at ss_hot), so it stays,
        and the matching cuts what it multiplies (failure note "Frequency follows PB more steeply with low R and
        C").
-     - margin bench at ss_hot, 40 samples, rows margin_f_code0 and margin_gm_code31 with PB printed for each
-       sample (pb_v), FIGURE-PENDING; sigma of PB over the samples, FIGURE-PENDING; a second draw outside CI,
-       FIGURE-PENDING
+     - margin bench at ss_hot, 40 samples, with PB printed for each sample (pb_v): PB sigma 4.63 mV, code 0
+       at least 713.3 MHz (margin_f_code0), margin_gm_code31 missed at 1.449 in sample 40 (case 24); a second
+       draw outside CI (seed 2), PB sigma 4.27 mV and code
+       0 at least 721.4 MHz
    * - 19
      - At ff, 1.95 V, 105 C with high R and C, M5 ran 53 mV into triode and the tail only 29 mV above V_dsat, and
        X sat at 0.15 V with EN low. Code 0 fell to 662 MHz there, 9% below the same corner at 1.6 V. At tt,
@@ -221,7 +224,9 @@ No requirement was eased.
        rectifier runs near weak inversion, and a larger detector or reference ratio that matched better cost
        frequency or headroom (doc/attempts, "Set swing in mismatch").
      - startup bench at the five corners and the 19 pairings, headroom of M4, M5 and the tail at codes 0 and 31
-       and the swing a side, FIGURE-PENDING
+       and the swing a side: at the five corners M4 keeps at least 77 mV (ss_hot), M5 57 mV (ff_hot) and the
+       tail 176 mV (ff_hot), and the swing runs from 49.6 to 81.2 mV a side. At the crossings M4 is 36 mV into triode at ss, 1.6 V,
+       105 C with high R and C and M5 3 mV at ff, 1.6 V, 105 C with high R and C, both listed in signoff/pending
    * - 20
      - rf_q_gain shorted Rf for DC as well, which put G on X and moved M1 off its operating point. The case without
        Rf read L = 8.6 uH and Q = 0.013 at ss_hot (gain 96) and Q = 0.069 at ss_cold (gain 25), so the comparison
@@ -231,8 +236,8 @@ No requirement was eased.
        (1e12 ohm for the first AC run, 1 milliohm for the second), so both runs share the operating point that Rf
        sets. The post fits each sweep to a series Ls-Rs branch in parallel with Cp and Gp and prints L and the
        series loss with and without Rf beside the two Q figures.
-     - rfq bench at the five corners, row rf_q_gain with L and the series loss printed for both runs,
-       FIGURE-PENDING
+     - rfq bench at the five corners, row rf_q_gain with L and the series loss printed for both runs, least
+       2.86 at ff_cold
    * - 21
      - A code change can stop the oscillation until the amplitude loop restarts it. After the margin bench's step
        from code 0 to 31 the swing fell to 2 mV in one sample at ss_hot and to 10 mV at ss_cold, and it came back
@@ -244,9 +249,12 @@ No requirement was eased.
        settled value, with the settled mean taken off so that an offset between the halves does not split the
        peaks. Two project rows bound it at 100 ns, recovery at every corner and recovery_samples over the 40
        samples at ss_hot. The six mirror devices of lucai_level are 12 um by 2 um, which halves their current
-       mismatch and with it part of the spread of the set swing.
-     - margin bench, row recovery at the five corners, FIGURE-PENDING, and row recovery_samples over the 40
-       samples at ss_hot, FIGURE-PENDING; the top bench is not built yet
+       mismatch and with it part of the spread of the set swing. The reference ratio of the detector is 1.25
+       instead of 1.125, which nearly doubles the upward current with no swing, and two unit MIMs from TG to the
+       enable inverter's output take back part of the charge that the tail's drain puts on TG at enable
+       (failure note "Tail gate kicked at enable, and a detector too weak to restart the core").
+     - margin bench, row recovery at the five corners, at most 35.8 ns (ss_hot), and row recovery_samples over
+       the 40 samples at ss_hot, at most 74.3 ns (sample 39); the top bench is not built yet
    * - 22
      - Five corners and a top bench at every corner do not fit the old CPU split. The whole circuit costs about
        69 CPU seconds per simulated microsecond and the top bench needs about 17 us, 20 minutes a corner.
@@ -256,7 +264,8 @@ No requirement was eased.
        change or a second enable, the buffer bench runs in one transient, and the benches that read Y leave the
        divider out.
        The top bench's share is case 23.
-     - CPU minutes per bench in the README, transistor benches at the five corners, FIGURE-PENDING
+     - CPU minutes per bench in the README, transistor benches at the five corners, 96.9 CPU
+       minutes in the whole sign-off of 03:33 UTC, over the 95 aimed at and listed in signoff/pending
    * - 23
      - The top bench simulates about 16.5 us (388 reference cycles and 1 us of counting), 19 CPU minutes a corner
        at 69 CPU seconds per microsecond and 95 at five corners, and the late-REF case adds 19. With the
@@ -278,11 +287,15 @@ No requirement was eased.
        margin. At the start tail the pair already runs in weak inversion, so its margin stays flat within about 1%
        from 14 to 28 um and falls to 1.50 at 42 um, whose capacitance lowers code 31 and raises the loss at Y
        (failure note "Wider pair lowers the margin"). The pair is 21 um in seven 3 um fingers, the peak of that
-       sweep. The tail went from 24 to 28 units, well under the 1.75 times that runs the 205 MHz mode at ff_cold,
-       with M7 at 14 units to return half of it. The margin bench at ss_hot without mismatch then gives 2.14 and
-       1.94 at codes 0 and 31, against 1.83 and 1.65 with 24 units.
-     - margin bench at ss_hot, 40 samples, row margin_gm_code31, FIGURE-PENDING; a second draw outside CI,
-       FIGURE-PENDING
+       sweep. A tail of 28 units gave 2.14 and 1.94 at codes 0 and 31 without mismatch, but its larger start
+       burst left two samples dead through the code-0 window, so the tail stays at 24 units with M7 at 12
+       (failure note "A larger tail leaves the core dead after the start burst"). Without mismatch the margin
+       at ss_hot is 1.84 and 1.69. Over the 40 samples the worst code-31 margin is set by the offset between
+       YP and YN, which the pair doubles at DC, not by PB. Gates coupled for AC alone lift the worst sample above
+       1.5 in a scratch copy and are not drawn yet (doc/attempts, "Code-31 margin", attempt 3).
+     - margin bench at ss_hot, 40 samples, row margin_gm_code31: missed at 1.449 in sample 40, listed in
+       signoff/pending after three recorded attempts; a second draw outside CI (seed 2), worst
+       1.469, also one sample below 1.5
    * - 25
      - The specification names schematic transistors for the margin rows and the lock labelled them so, while the
        samples ran on the extracted core, for which the sizes were set. The schematic core without wiring misses
@@ -299,8 +312,9 @@ No requirement was eased.
      - medium
      - The bank units stay as in case 13, so r stays near 1.6. The fixed MIM on each X node went from 20 to 6
        units, which raises code 0 more than code 31 and recentres the curve.
-     - tune bench at the five corners and the 19 pairings, rows tune_code0, tune_code31 and tune_step,
-       FIGURE-PENDING
+     - tune bench at the five corners and the 19 pairings, rows tune_code0, tune_code31 and tune_step: at the
+       five corners 710.0 MHz (ss_cold), 490.6 MHz (ff_cold) and 2.81% (ff_hot), and at the 19 pairings at most
+       517.8 MHz at code 31 and 2.94% (corner crossings note)
    * - 27
      - A circuit fault that moves the model (an Rf of the wrong length) also moves the model's own fit, so
        model_agreement compares like with like and cal_error stays under 2%. The fault would not be caught.

@@ -39,12 +39,12 @@ C {lab_pin.sym} 230 200 0 0 {name=l14 lab=YN}
 C {lab_pin.sym} 270 230 0 1 {name=l15 lab=SD}
 C {lab_pin.sym} 270 200 0 1 {name=l16 lab=VSS}
 T {matched to MAP} 280 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MR L=0.5 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MR L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l17 lab=DB}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=YCM}
 C {lab_pin.sym} 520 230 0 1 {name=l19 lab=SD}
 C {lab_pin.sym} 520 200 0 1 {name=l20 lab=VSS}
-T {reference, 1.125 times MAP plus MAN sets the level} 530 240 0 0 0.2 0.2 {}
+T {reference, 1.25 times MAP plus MAN. At 1.125 a sample with a small set swing stayed dead after the start burst, and at 1.375 the larger swing moved f 2% off the AC zero phase} 530 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MD L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 170 0 1 {name=l21 lab=SE}
 C {lab_pin.sym} 730 200 0 0 {name=l22 lab=NB}
@@ -123,3 +123,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 250 800 0 0 {name=CI model=cap_mim_m3_1 W=20 L
 C {lab_pin.sym} 250 770 0 1 {name=l68 lab=TC}
 C {lab_pin.sym} 250 830 0 1 {name=l69 lab=VSS}
 T {0.8 pF integrating capacitor} 280 840 0 0 0.2 0.2 {}
+T {ENABLE KICK} 460 720 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 800 0 0 {name=CN[1:0] model=cap_mim_m3_1 W=1.85 L=1.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 770 0 1 {name=l90 lab=TG}
+C {lab_pin.sym} 500 830 0 1 {name=l91 lab=ENN}
+T {two units, about 14 fF. At enable the tail's drain steps up and lifts TG through its gate-drain capacitance, and ENN falling takes back part of that charge. A full cancel slows the start at ff_cold} 530 840 0 0 0.2 0.2 {}
