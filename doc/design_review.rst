@@ -264,8 +264,8 @@ No requirement was eased.
        change or a second enable, the buffer bench runs in one transient, and the benches that read Y leave the
        divider out.
        The top bench's share is case 23.
-     - CPU minutes per bench in the README, transistor benches at the five corners, 96.9 CPU
-       minutes in the whole sign-off of 03:33 UTC, over the 95 aimed at and listed in signoff/pending
+     - CPU minutes per bench in the README, transistor benches at the five corners, .ci/run
+       104.3 CPU minutes in a fresh clone of commit b801d6f, over the 95 aimed at and listed in signoff/pending
    * - 23
      - The top bench simulates about 16.5 us (388 reference cycles and 1 us of counting), 19 CPU minutes a corner
        at 69 CPU seconds per microsecond and 95 at five corners, and the late-REF case adds 19. With the

@@ -134,26 +134,26 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 ## CPU time
 
-`.ci/run` in a fresh clone with an empty HOME is timed at the end of each change; the figures of the last such run are given here once it has been made.
-The table gives the minutes of single-thread ngspice runs per bench in the whole sign-off of 03:33 to 03:48 UTC, summed over corners and samples (wall time of each run, read from the run folders' file times, which the busy host inflates a little). That sign-off took 14.4 minutes on 8 cores and 96.9 CPU minutes (user time).
+`.ci/run` in a fresh clone of commit b801d6f with an empty HOME took 15.4 minutes on 8 cores and 104.3 CPU minutes (user time of the whole script) from 04:14 to 04:30 UTC on 2026-12-25. Its sign-off of signoff/lucai.toml ended SIGNOFF OPEN, with every failed item in signoff/pending, signoff/lucai_core.toml ended SIGNOFF PASS, and its values.csv is the same as that of the working-tree run whose figures are given above.
+The table gives the minutes of single-thread ngspice runs per bench in that CI run, summed over corners and samples (wall time of each run, read from the run folders' file times, which the busy host inflates a little).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| margin | 45 | 37.0 |
-| buffer | 5 | 11.6 |
-| tune | 5 | 11.3 |
-| stability | 5 | 7.6 |
-| startup | 5 | 6.6 |
-| planted circuit fault (bias bench at five corners) | 5 | 6.4 |
-| bias | 5 | 5.7 |
-| pn | 5 | 4.3 |
-| trim | 1 | 4.0 |
-| power | 1 | 3.0 |
-| rfq | 5 | 0.6 |
-| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 5 | 0.5 (user time of its whole run) |
+| margin | 45 | 40.9 |
+| tune | 5 | 12.2 |
+| buffer | 5 | 12.1 |
+| stability | 5 | 8.1 |
+| bias | 5 | 6.2 |
+| startup | 5 | 6.2 |
+| planted circuit fault (bias bench at five corners) | 5 | 5.4 |
+| pn | 5 | 4.9 |
+| trim | 1 | 4.2 |
+| power | 1 | 3.1 |
+| rfq | 5 | 0.7 |
+| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 5 | 0.5 (user time of its whole run at 03:34 UTC) |
 
-The benches that read Y leave the divider out of their fixtures (the speed note, "The divider in the benches that read Y"). The planted bank fault (tests/faults/bank_weight.patch) needs a new layout and the tune bench at five corners, about 11 CPU minutes by this run's tune figure, and runs only with `signoff run --release`; CI runs the bias start-up fault in its place.
-The transistor benches were to fit 95 CPU minutes at five corners, so that the model, the top bench at five corners, the logic and its flow fit in the 200 CPU minutes that a 2-core machine has in CI's 120 minutes. The sign-off alone took 96.9, so that budget is missed by a few minutes and stands in signoff/pending; the margin samples (37 minutes) and the buffer and tune benches (about 11 each) are where it goes.
+The benches that read Y leave the divider out of their fixtures (the speed note, "The divider in the benches that read Y"). The planted bank fault (tests/faults/bank_weight.patch) needs a new layout and the tune bench at five corners, about 12 CPU minutes by this run's tune figure, and runs only with `signoff run --release`; CI runs the bias start-up fault in its place.
+The transistor benches were to fit 95 CPU minutes at five corners, so that the model, the top bench at five corners, the logic and its flow fit in the 200 CPU minutes that a 2-core machine has in CI's 120 minutes. `.ci/run` took 104.3, so that budget is missed by about a tenth and stands in signoff/pending; the margin samples and the tune and buffer benches are where most of it goes. On a 2-core machine the script should take about 55 minutes.
 
 ## Layout of the sources
 
