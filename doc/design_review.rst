@@ -30,17 +30,17 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        runs 4 to 11% below the AC resonance that the model is fitted to.
      - high
      - The pair's tail limits the amplitude. C_Y/C_X is set near gm1/gm2, so Y swings no more than X.
-     - superseded by case 11: the amplitude control holds 40 to 60 mV a side, and the margin bench compares the
+     - superseded by case 11: the amplitude control holds 50 to 81 mV a side at the five corners, and the margin
+       bench compares the
        transient with the pair-on zero phase at the settled tail (rows ac_agree_code0 and ac_agree_code31)
    * - 3
      - M2 carried the difference of the pair current and M3, so a pair-to-M1 offset moved its current 1.5 times
        as much. The worst of 40 samples at ss_hot, code 0, was near 635 MHz.
      - high
      - M5 sinks the current of M2, the pair has an nfet tail, and M3 returns half the tail as a pfet mirror.
-     - margin rows, 40 samples at ss_hot on the extracted core, whole run of 15:41 UTC on 2026-12-24: met, worst
-       687.9 MHz at code 0 and ratio 1.72 at code 31; the same seeds on the earlier tree, whose devices came in
-       another order, left sample 6 dead and one ratio at 1.41; a second draw (seed 2) on this tree meets
-       every row with a worst code-31 ratio of 1.57, so the code-31 margin is thin
+     - margin rows, 40 samples at ss_hot on the extracted core, whole sign-off of 03:33 UTC on 2026-12-25: code 0
+       at least 713.3 MHz, code-31 ratio 1.449 in sample 40 (missed, case 24, set by the offset between the
+       halves rather than by M2's current)
    * - 4
      - With EN low nothing held X, so the AC bench needed the pair on and the model counted the pair twice.
      - high
@@ -120,9 +120,10 @@ The plan's second revision took them all, and the circuit was redesigned to it.
    * - 11
      - The transient ran 5% below the AC resonance at tt and 9% at ss_hot, where the swing reached 159 mV a side.
      - high
-     - lucai_level holds the swing near 40 to 60 mV a side at Y, starting from 24 tail units with TG preset on NB.
+     - lucai_level holds the swing near 50 to 80 mV a side at Y, starting from 24 tail units with TG preset on NB.
      - margin bench, rows ac_agree_code0 and ac_agree_code31 (transient against the pair-on zero phase at the
-       settled tail, within 2%)
+       settled tail, within 2%): +1.86% at ff_hot and -1.48% at ff_cold, whole sign-off of 03:33 UTC on
+       2026-12-25
    * - 12
      - With the pair on Y the resonance at X is far from the running frequency, so a margin or a model taken at X
        is wrong.
@@ -134,7 +135,7 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - The same bank is a smaller share of C_Y than of C_X, so the largest step reached 3.1%.
      - medium
      - Measured here the other way round: with Rf the inductance follows C_X only weakly, so the X banks carry two
-       units a bit and X has 36 fixed units, which makes f follow close to 1/C.
+       units a bit and X had 36 fixed units (six since case 26), which makes f follow close to 1/C.
      - tune bench on the extracted core: binary banks stepped 3.88% at the carries at ss_cold, because an off bit's
        floating switch node keeps a fixed load; with units weighted to the measured curve (X 2, 4, 7, 14, 28 and
        Y 1, 2, 4, 7, 14) the largest step is 2.61% at ss_cold, whole run of 15:41 UTC
@@ -157,8 +158,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - reltol 1e-3 with a 50 ps step, the trim search in one transient, a shorter supply ramp for the margin
        samples, merged fingers in the extracted core, no divider in the benches that read Y, and the planted
        circuit fault on the bias bench.
-     - CPU minutes per bench in the README; the speed note. `.ci/run` of commit 8668914 in a fresh clone: 16.7
-       minutes on 8 cores, 115 CPU minutes
+     - CPU minutes per bench in the README; the speed note. `.ci/run` of commit b801d6f in a fresh clone, five
+       corners: 15.4 minutes on 8 cores, 104.3 CPU minutes (case 22)
 
 The drawn core was then rerun over corners and mismatch, on its extraction with the bias, amplitude control, buffer and divider on their schematics.
 The tune bench ran at the sixteen pairings of ss and ff, 1.6 and 1.95 V, -40 and 105 C and low and high R and C and at tt with low and high R and C, the startup bench at three of them, every other bench at ff, 1.95 V, 105 C with high R and C, and the 40 mismatch samples at slow, 1.6 V, 105 C with low R and C (cases 17 to 22).

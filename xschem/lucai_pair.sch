@@ -29,7 +29,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=S}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=T}
 C {lab_pin.sym} 520 0 0 1 {name=l12 lab=VSS}
-T {enable above the tail, so TG is not kicked} 530 40 0 0 0.2 0.2 {}
+T {enable above the tail, so the tail's source never steps. Its drain still lifts TG at enable, and CN in lucai_level takes part of that back} 530 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=MT L=0.5 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 1 {name=l13 lab=T}
 C {lab_pin.sym} 730 0 0 0 {name=l14 lab=TG}

@@ -14,7 +14,7 @@ The runs were
     signoff sim tests/cases/crossings.toml tune startup --corner CROSSINGS -j 8 --out OUT
     signoff sim tests/cases/crossings.toml stability buffer bias --corner CROSSINGS -j 8 --out OUT
 
-with CROSSINGS the fourteen names, from 03:48 to 03:55 and from 03:56 to 04:08 UTC. The tune and startup table was made by `scripts/crossings_table.py`, which reads each run folder's post and run logs.
+with CROSSINGS the fourteen names, from 03:48 to 03:55 and from 03:56 to 04:08 UTC. The tune and startup table was made by `scripts/crossings_table.py`, which reads each run folder's post and run logs, and the stability, buffer and bias tables were taken from the post logs of the same runs by a one-off script that is not kept.
 
 ## Tuning and start-up
 
