@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted venv sim test signoff plots clean
+.PHONY: all netlists layout extracted venv sim flow test signoff plots clean
 
 all: netlists layout extracted venv
 
@@ -48,6 +48,10 @@ $(VENV)/.done:
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 	@touch $@
+
+# The trim logic through the stock ORFS flow, timed at its slow and fast corners; the run stays in build/flow
+flow: venv
+	$(PYTHON) -m lucai.flow
 
 test: venv
 	$(PYTHON) -m pytest -q tests
