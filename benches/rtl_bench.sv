@@ -77,6 +77,7 @@ module rtl_bench;
   localparam int CODES = 1 << BITS;
   localparam int TARGET = 192;
   localparam int WAIT = 48;
+  localparam int ENABLE_EDGE = 3;     // after the two-stage reset synchroniser
   localparam int SETTLE = 3;
   localparam int WINDOW = 64;
   localparam int STEP = 68;
@@ -192,7 +193,7 @@ module rtl_bench;
       if ({osc_en, code, done} !== '0 && first(RESET_VALUES))
         $display("%s: outputs %b %b %b in reset", case_name, osc_en, code, done);
     end else if (rst_n === 1'b1) begin
-      if (osc_en !== (edges >= 1) && first(ENABLE))
+      if (osc_en !== (edges >= ENABLE_EDGE) && first(ENABLE))
         $display("%s: osc_en %b after REF cycle %0d", case_name, osc_en, edges);
       if (done !== (edges >= DONE_EDGE) && first(DONE_TIME))
         $display("%s: done %b after REF cycle %0d, expected from cycle %0d", case_name, done, edges, DONE_EDGE);

@@ -17,10 +17,26 @@ module lucai_trim #(
 );
 
   localparam int COUNT_BITS = 9;     // 511 counts is 1.6 GHz at the oscillator
+  localparam int RESET_STAGES = 2;
   localparam int STEP_CYCLES = 1 + SETTLE_CYCLES + WINDOW_CYCLES;
   localparam int TIMER_BITS = $clog2(WAIT_CYCLES > STEP_CYCLES ? WAIT_CYCLES : STEP_CYCLES);
 
   typedef enum logic [1:0] {WAIT, SEARCH, FINISHED} state_t;
+
+  // RESET RELEASE
+  // The power-on reset lets go at any time against REF, so its release is synchronised. Its two
+  // cycles count towards the wait.
+  logic [RESET_STAGES-1:0] reset_sync;
+  logic                    ref_rst_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[RESET_STAGES-2:0], 1'b1};
+  end
+
+  assign ref_rst_n = reset_sync[RESET_STAGES-1];
 
   // REFERENCE DOMAIN
   state_t                  state;
@@ -48,8 +64,8 @@ module lucai_trim #(
     return (lower_count - COUNT_BITS'(TARGET) <= COUNT_BITS'(TARGET) - upper_count) ? lower : lower + 1'b1;
   endfunction
 
-  always_ff @(posedge clk_ref or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
       state      <= WAIT;
       timer      <= '0;
       bit_mask   <= '0;
@@ -68,7 +84,7 @@ module lucai_trim #(
 
       case (state)
         WAIT:
-          if (timer == TIMER_BITS'(WAIT_CYCLES - 1)) begin
+          if (timer == TIMER_BITS'(WAIT_CYCLES - RESET_STAGES - 1)) begin
             state    <= SEARCH;
             timer    <= '0;
             bit_mask <= BITS'(1) << (BITS - 1);
@@ -76,9 +92,11 @@ module lucai_trim #(
           end
 
         SEARCH: begin
-          // The window opens after the settling cycles and closes on the step's last cycle. The
-          // divided-clock counter stops two of its own cycles later, which is within this one
-          // reference cycle above about 450 MHz at the oscillator.
+          // The window opens after the settling cycles and closes one cycle before the decision. The
+          // counter stops two divided-clock cycles after it closes, and the count must then reach
+          // the decision flops within that reference cycle. With the routed delays this needs every
+          // code that the search tries to run above about 480 MHz, and at every corner crossing
+          // those codes run above 500 MHz.
           if (timer == TIMER_BITS'(SETTLE_CYCLES - 1))
             window <= 1'b1;
           if (timer == TIMER_BITS'(STEP_CYCLES - 2))
