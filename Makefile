@@ -4,9 +4,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlists layout extracted venv sim test signoff plots clean
+.PHONY: all netlists layout extracted model venv sim test signoff plots clean
 
-all: netlists layout extracted venv
+all: netlists layout extracted model venv
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,13 @@ extracted: build/extracted/lucai_core.merged.spice
 build/extracted/lucai_core.merged.spice: build/layout/lucai_core.gds layout/merge_fingers.py $(NETLISTS) spice/lucai_core.spice
 	signoff extract signoff/lucai_core.toml lucai_core
 	python3 layout/merge_fingers.py build/extracted/lucai_core.spice $@
+
+# signoff loads the compiled model and compiles nothing itself
+model: build/model/lucai_model.osdi
+
+build/model/lucai_model.osdi: model/lucai_model.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # signoff sim shows figures only, so the search's steps are followed in ngspice's log as they come
 TRIM_LOG = build/signoff/lucai.sim.trim/spec/trim/$(CORNER)/trim.log
