@@ -64,7 +64,7 @@ rload_done done 0 1meg
 {loads}
 
 .control
-pre_osdi {osdi}
+{f"pre_osdi {osdi}" if osdi else "* the compiled model comes from the start-up file"}
 set num_threads=1
 save v(ydiff) v(done) {" ".join(f"v(b{bit})" for bit in range(BITS))}
 tran {TIME_STEP_S:.3e} {stop:.6e} 0 {LARGEST_STEP_S:.3e}
@@ -144,14 +144,18 @@ def compile_logic(root, folder):
         raise MeasureError(f"iverilog failed: {done.stderr.strip()}")
 
 
-def run(folder, fit_file, osdi, root="."):
-    """Both calibrations, with REF from the start and REF 10 us late. Returns the worst figures and each case's."""
+def run(folder, fit_file, osdi=None, root="."):
+    """Both calibrations, with REF from the start and REF 10 us late: the worst figures and each case's.
+
+    osdi names the compiled model for a plain ngspice; under signoff its start-up file loads it.
+    """
     folder = Path(folder)
     compile_logic(root, folder)
-    result = {}
+    cases = []
+    figures = {}
     for name, delay in CASES.items():
         deck_file = folder / f"calibrate_{name}.sp"
-        deck_file.write_text(deck(Path(fit_file).resolve(), Path(osdi).resolve(), delay))
+        deck_file.write_text(deck(Path(fit_file).resolve(), osdi and Path(osdi).resolve(), delay))
         with open(folder / f"calibrate_{name}.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         text = (folder / f"calibrate_{name}.log").read_text(errors="replace")
@@ -159,9 +163,10 @@ def run(folder, fit_file, osdi, root="."):
             raise MeasureError(f"calibration with REF {name} failed in ngspice (see calibrate_{name}.log)")
         done_s, frequency, code = read_log(text)
         time_us, error = case_result(done_s, frequency, delay)
-        result[name] = {"cal_time_us": time_us, "cal_error_pct": error, "code": code, "frequency_hz": frequency}
-    result.update(worst(result[name] for name in CASES))
-    return result
+        cases.append({"cal_time_us": time_us, "cal_error_pct": error})
+        figures |= {f"cal_time_{name}_us": time_us, f"cal_error_{name}_pct": error, f"cal_code_{name}": code,
+                    f"cal_f_{name}_mhz": frequency / 1e6}
+    return worst(cases) | figures
 
 
 def worst(cases):
