@@ -44,9 +44,11 @@ The plan's second revision took them all, and the circuit was redesigned to it.
    * - 4
      - With EN low nothing held X, so the AC bench needed the pair on and the model counted the pair twice.
      - high
-     - M5 holds X with EN low. The AC loss is taken with the pair off.
+     - M5 holds X with EN low. The AC loss is taken with the pair off, and the model's Cp takes the pair's
+       small-signal capacitance, while its tanh comes from the pair's DC sweep.
      - margin bench: G_res 0.69 mS at code 0 and 0.85 mS at code 31 at tt, positive; rfq bench: X holds 0.68 V
-       at tt, 0.62 V at ff_cold and 0.71 V at ss_cold with EN low
+       at tt, 0.62 V at ff_cold and 0.71 V at ss_cold with EN low; model bench, whole sign-off of 05:40 UTC on 2026-12-25: the model settles at
+       every corner and code (drift under 0.001%), model_agreement at most 2.46% (ff_hot, code 0)
    * - 5
      - At ss_cold the stack through a half leaves about 0.15 V for the swing at Y, and body effect on M2 takes
        the rest.
@@ -58,13 +60,15 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - With 3% local steps the trim error bound is 2.03 to 2.24% at the slow corners.
      - medium
      - The switched-MIM bias brings the steps near the landing codes to about 2.2%.
-     - trim bench at tt: code 18, 598.8 MHz, 0.21%; cal_error and main_every_corner are not built yet
+     - trim bench at tt: code 15, 603.8 MHz, 0.63%; model bench, whole sign-off of 05:40 UTC on 2026-12-25: cal_error at most 0.88% (tt);
+       main_every_corner is not built yet (the top bench, in signoff/pending)
    * - 7
      - Calibration that starts while the bias still settles can clear the MSB at ff_cold and end 19% high.
      - medium
      - The trim logic's reset is released after the bias has settled, which bias_startup bounds.
-     - bias bench: settled within 0.28 us of the end of 1 us and 100 us ramps at four corners; the top bench with
-       the trim logic is not built yet
+     - bias bench: settled within 0.96 us of the later of the ramp's end and the first REF edge at five corners;
+       rtl bench: a frequency that still settles with a 40 ns time constant when the first window opens ends on
+       the right code; the top bench with the trim logic on transistors is not built yet
    * - 8
      - The CPU budget was low for a top bench of about 171 transistors.
      - low
@@ -91,7 +95,9 @@ The plan's second revision took them all, and the circuit was redesigned to it.
        MSB is cleared and the search ends 7% high with DONE set.
      - high
      - The trim logic waits 48 REF cycles after reset, and the bias settling is bounded from the first REF edge.
-     - not built yet: the trim logic and its top bench with a late REF (listed in signoff/pending)
+     - rtl bench: with REF 10 us late done comes 388 REF cycles after REF starts and the pick is right; model
+       bench, whole sign-off of 05:40 UTC on 2026-12-25: with REF 10 us late cal_time is 15.48 us from the first REF edge and cal_error at most
+       0.88% (tt); the whole-circuit late-REF run is not built yet (the top bench, in signoff/pending)
    * - R4
      - The margin samples forced PB and NB, so they held no bias mismatch, which can move f(0) by 5% or more.
      - high
@@ -130,7 +136,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - high
      - Loss, pair conductance and the model's port are all taken at Y, at the pair-on zero phase.
      - margin bench, whole run of 15:41 UTC, extracted core: gm ratio 2.75 at code 0 and 2.19 at code 31 at ss_hot
-       without mismatch
+       without mismatch; model bench, whole sign-off of 05:40 UTC on 2026-12-25, model port at Y: model_agreement 1.14 to 2.46% over the five
+       corners
    * - 13
      - The same bank is a smaller share of C_Y than of C_X, so the largest step reached 3.1%.
      - medium
@@ -320,7 +327,7 @@ No requirement was eased.
      - A circuit fault that moves the model (an Rf of the wrong length) also moves the model's own fit, so
        model_agreement compares like with like and cal_error stays under 2%. The fault would not be caught.
      - medium
-     - Not built yet. The planted circuit fault is to be caught by a row whose limit does not move with it, a tune
-       row or a slip that parts the transistors from the model, such as a level reference twice too large. The
-       Verilog-A model and this fault are not written and are listed in signoff/pending.
-     - the planted circuit fault in CI, not built yet (fault-circuit-model in signoff/pending)
+     - The planted circuit fault draws the amplitude control's reference device twice too wide, which sets about
+       1.8 times the swing and parts the transistors from the model fitted to them.
+     - planted fault tests/faults/level_reference.patch, whole sign-off of 05:40 UTC on 2026-12-25: caught by model_agreement, 2.11 to 5.04% at
+       the five corners, missed 3% at four of them

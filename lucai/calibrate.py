@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .measure import MeasureError
+from .measure import NUMBER, MeasureError
 
 TARGET_HZ = 600e6
 REF_HZ = 25e6
@@ -94,7 +94,6 @@ echo "figure frequency_hz $&f_after"
 
 # LOG
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^figure (\w+) ({NUMBER})\s*$", re.M)
 FIGURE_START = re.compile(r"^figure\b.*$", re.M)
 

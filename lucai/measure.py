@@ -31,6 +31,18 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def signoff_environment():
+    """Run folder, header, netlist and supply that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the signoff environment is incomplete ({error})") from None
+
+
 def run_file(name):
     """A file in the folder of the current signoff run."""
     folder = os.environ.get("SIGNOFF_DIR")

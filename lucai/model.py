@@ -2,7 +2,6 @@
 
 import math
 import numbers
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ import numpy as np
 from . import calibrate as calibration
 from . import measure
 from .bench_resonator import zero_phase
-from .measure import MeasureError
+from .measure import NUMBER, MeasureError
 
 CODES = 32
 COMPARED = (0, 16, 31)
@@ -48,7 +47,6 @@ MODEL_STEP_S = 5e-12
 SETTLED_DRIFT = 0.01
 
 IMPEDANCE = ["frequency", "zre", "zim"]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 HOLD_LINE = re.compile(rf"^hold (\w+) ({NUMBER})\s*$", re.M)
 TROUBLE = re.compile(r"(?m)^.*\b(Error|error:|Timestep too small|aborted|singular matrix).*$")
 
@@ -508,13 +506,7 @@ def show(figures):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"Error: model: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, supply = measure.signoff_environment()
         found, coefficients, running = characterise(folder, header, netlist, Path.cwd(), supply)
         fit_file = folder / "lucai_fit.spice"
         fit_file.write_text(fit_file_text(coefficients))

@@ -1,12 +1,11 @@
 """The trim logic's binary search, run on the whole circuit in transistors in one transient."""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from .measure import MeasureError
+from .measure import NUMBER, MeasureError, signoff_environment
 
 TARGET_HZ = 600e6
 DIVIDE = 8
@@ -132,7 +131,6 @@ def deck(header, netlist, root, supply, bits=BITS):
 
 # LOG
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 STEP_LINE = re.compile(rf"^step (\d+) code ({NUMBER}) f ({NUMBER})\s*$", re.M)
 STEP_START = re.compile(r"^step \d+\b.*$", re.M)
 
@@ -184,11 +182,9 @@ def result(steps, bits=BITS, target=TARGET_HZ):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"Error: trim: the signoff environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist, supply = signoff_environment()
+    except MeasureError as error:
+        print(f"Error: trim: {error}", file=sys.stderr)
         return 1
     root = Path.cwd()
     (folder / "trim.sp").write_text(deck(header, netlist, root, supply))

@@ -239,3 +239,24 @@ def test_frequency_rejects_numerical_noise():
     t, v = sine(600e6, amplitude=1e-9)
     with pytest.raises(MeasureError):
         measure.frequency(t, v)
+
+
+def test_signoff_environment_reads_the_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.6")
+    assert measure.signoff_environment() == (tmp_path, "header.spice", "cells.spice", 1.6)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", None), ("SIGNOFF_VDD", "1.6V"), ("SIGNOFF_DIR", None)])
+def test_signoff_environment_incomplete_fails(monkeypatch, tmp_path, name, value):
+    for key, default in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                         ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(key, default)
+    if value is None:
+        monkeypatch.delenv(name)
+    else:
+        monkeypatch.setenv(name, value)
+    with pytest.raises(measure.MeasureError):
+        measure.signoff_environment()

@@ -25,7 +25,7 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 ## Results
 
 Every figure below comes from ngspice with the kit's models, with the drawn core from its extraction (layout/lucai_layout.py, `make extracted`) and the bias, amplitude control, buffer and divider from their schematics, which are not drawn yet.
-The figures come from a whole `signoff run signoff/lucai.toml` of the working tree at 03:33 to 03:48 UTC on 2026-12-25, whose circuit is the one committed with this README (its spec/table.md and values.csv, and its run logs for the sample figures and the headroom). The last line of `signoff run` says whether the whole is signed off, and signoff/pending lists every open item with its reason. signoff's table says 'on the schematic' for every row, and its notes name the undrawn cells that it simulated from their netlists; the core in these runs is the extracted one, which lucai_core's [[cell]] entry in signoff/lucai.toml names.
+The figures come from a whole `signoff run signoff/lucai.toml` of the working tree at 05:40 to 06:00 UTC on 2026-12-25, whose circuit, logic and model are the ones committed with this README (its spec/table.md and values.csv, and its run logs for the sample figures, the headroom and the model). Every transistor figure in it equals that of the earlier whole run of the same circuit at 03:33 to 03:48 UTC, from which the mismatch, headroom and second-draw figures below were taken. The last line of `signoff run` says whether the whole is signed off, and signoff/pending lists every open item with its reason. signoff's table says 'on the schematic' for every row, and its notes name the undrawn cells that it simulated from their netlists; the core in these runs is the extracted one, which lucai_core's [[cell]] entry in signoff/lucai.toml names.
 
 The five corners are tt (1.8 V, 27 C, typical R and C), ss_hot (ss, 1.6 V, 105 C), ss_cold (ss, 1.6 V, -40 C) and ff_cold (ff, 1.95 V, -40 C), the last three with low R and C, and ff_hot (ff, 1.95 V, 105 C, high R and C). The switched-MIM bias makes high R and C raise the frequency, so the slow corners take low R and C.
 
@@ -52,7 +52,15 @@ The five corners are tt (1.8 V, 27 C, typical R and C), ss_hot (ss, 1.6 V, 105 C
 | rf_q_gain (project row) | at least 1 | 2.86 | ff_cold | rfq |
 | tune_monotonic (project row) | no reversal | 0 | every corner | tune |
 | phase_noise (stretch) | at most -95 dBc/Hz | -70.3 dBc/Hz, Leeson estimate from .noise | ff_hot | pn |
-| cal_time, cal_error, model_agreement, main_every_corner, rtl_*, flow_* | | not built | | |
+| model_agreement | within 3% | 2.46% (code 0) | ff_hot | model |
+| cal_time | at most 16 us | 15.51 us (15.48 us with REF 10 us late) | every corner | model |
+| cal_error | at most 2% | 0.88% (code 14, REF 10 us late) | tt | model |
+| rtl_bench | no failure | 0 | logic | rtl |
+| rtl_reset | no unknown output | 0 | logic | rtl |
+| flow_setup | at least 0 ns | 0.244 ns | slow Liberty, ss, 1.60 V, 100 C | flow |
+| flow_hold | at least 0 ns | 0.147 ns | fast Liberty, ff, 1.95 V, -40 C | flow |
+| flow_violations | none | 0 | | flow |
+| main_every_corner | at most 2% | not built (the top bench) | | |
 
 margin_gm_code31 is missed in one of the 40 samples. In sample 40 the halves alone put 29 mV between YP and YN, and the cross-coupled pair, whose gates take each other's drain at DC, doubles it to 56 mV at its operating point, so the pair carries 101 and 39 uA and its negative conductance falls by about a fifth. Three attempts are recorded in doc/attempts ("Code-31 margin"); the third shows in a scratch copy that gates coupled for AC alone lift sample 40 to 1.58, which needs a new drawing of the pair.
 
@@ -99,10 +107,43 @@ The startup bench prints the least V_DS - V_dsat of M4, M5 and the tail over the
 Each device keeps at least 50 mV at the five corners. The set swing runs from 22% below its typical value (ff_cold) to 28% above it (ff_hot), because the rectifier runs near weak inversion and follows temperature. The corner crossings note gives the same figures at the other fourteen pairings of process, supply, temperature and R and C. Two of them miss the 50 mV, M4 by 36 mV into triode at ss, 1.6 V, 105 C with high R and C and M5 by 3 mV at ff, 1.6 V, 105 C with high R and C, and both are listed in signoff/pending.
 The start-up figure is the time to the first peak above 90% of the settled swing. At ff_cold the pair's margin at the start tail is about 1.0, so the control raises TG before the swing grows, which takes 37 ns at code 0.
 
+## Trim logic
+
+rtl/lucai_trim.sv is the power-up search. After the reset is released it raises osc_en and waits 48 reference cycles, of which the first two are the reset synchroniser's, so that the bias and the amplitude have settled even when REF starts late. It then runs five steps from the MSB. Each step sets its bit, waits 3 cycles for the frequency and the swing to settle, and counts CLK_OUT over 64 reference cycles. The counter runs on CLK_OUT, gated by a window that a two-flop synchroniser brings over from the reference domain, and the reference domain reads the count one cycle after the window closes, when it has stopped. A bit is kept when the count exceeds 192, that is when the oscillator runs above 600 MHz. The two codes that bound 600 MHz have both been counted by the end, and the one whose count is nearer 192 is chosen. Code 0 is the exception, since it is never counted, so code 1 is chosen there only when its count is within 3 of 192. done rises 388 reference cycles (15.52 us) after the release.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_ref | in | 25 MHz reference |
+| rst_n | in | power-on reset, active low, released after the bias has settled |
+| clk_div | in | CLK_OUT of lucai, the oscillator divided by 8 |
+| osc_en | out | EN of lucai, high from the third reference edge after the release |
+| code[4:0] | out | CODE4 to CODE0 of lucai |
+| done | out | high once the code is final |
+
+The count is read in the reference cycle after the window closes, so the counter must have stopped within it. With the routed delays this holds when every code that the search tries runs above about 480 MHz, and at the corner crossings every such code runs above 500 MHz.
+
+benches/rtl_bench.sv checks the logic in Icarus around a model of the divided clock whose frequency follows the bank's weights from 800 to 500 MHz. It places 600 MHz at every code and between codes, outside the range at both ends, at exactly 192 and 193 counts for the MSB and the LSB decision, on a frequency that still settles with a 40 ns time constant when the first window opens, with REF starting 10 us late and with a reset in the third window. It checks every step's code against its own count of the window, the final pick, the time of done and that code and done hold afterwards (164 searches). benches/rtl_reset.sv asserts the reset before the clocks start, inside a window, as a 6 ns pulse and after done, with clk_div running and stopped, and counts unknown outputs over 2085 samples. Both print 0 in the sign-off run above. The planted logic fault (tests/faults/trim_keep_at_target.patch, a bit kept at exactly 192 counts) is caught by rtl_bench with 25 failures in that run.
+
+`make flow` runs the trim logic through the kit's stock OpenROAD flow on sky130hd (lucai/flow.py with flow/config.mk, about 2.3 CPU minutes), repairing against the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty. The kit has no 105 C view of the cells, so the 100 C one stands for the hot end. OpenSTA then times the routed netlist over its SPEF at each corner on its own with a 5% derate. The divided clock is constrained at 6 ns, because code 0 runs at most 830 MHz over the corner crossings (104 MHz divided). The window into the divided clock's domain and the count back are bounded by max delays of 2 and 6 ns, which together leave the 8 ns that the 500 MHz bound above allows, and their hold checks are false paths. The reset is false-pathed into the divided clock's domain, since that clock is stopped while the reset is released.
+
+## Model
+
+model/lucai_model.va is the Verilog-A model of the running core as the pair sees it: for each of YP and YN an Ls-Rs branch in parallel with Cp and Rp, and a tanh conductance across YP and YN in place of the pair. OpenVAF compiles it in `make all`. The model bench (lucai/model.py) fits it at each corner to the extracted core, compares it with the core's transient at codes 0, 16 and 31, and runs the calibration with lucai_trim in d_cosim. The Behavioural model note gives the method and the figures.
+
+| Corner | f transistors, code 0 / 16 / 31 | f model | model_agreement | Code picked, REF on time / 10 us late | cal_error |
+|---|---|---|---|---|---|
+| tt | 798.6 / 594.7 / 487.4 MHz | 780.7 / 589.1 / 486.7 MHz | 2.25% | 15 / 14 | 0.88% |
+| ss_hot | 732.5 / 564.9 / 471.1 MHz | 718.6 / 561.3 / 471.2 MHz | 1.90% | 11 / 11 | 0.02% |
+| ss_cold | 710.0 / 539.4 / 445.7 MHz | 702.0 / 541.2 / 450.1 MHz | 1.14% | 9 / 9 | 0.13% |
+| ff_cold | 785.0 / 593.7 / 490.6 MHz | 779.6 / 597.6 / 496.9 MHz | 1.28% | 16 / 15 | 0.74% |
+| ff_hot | 783.6 / 570.8 / 463.8 MHz | 764.4 / 563.4 / 461.1 MHz | 2.46% | 12 / 12 | 0.15% |
+
+The model runs below the transistors at code 0 at every corner, by up to 2.46% at ff_hot. The model takes the pair's capacitance from AC at a small signal, and in scratch decks at tt the pair added about 9 fF less at the running swing, which accounts for about 2% of the gap. The planted circuit fault (tests/faults/level_reference.patch, the amplitude control's reference drawn twice too wide) sets about 1.8 times the swing, and the model bench catches it because the transistors then part from the model fitted to them: in the sign-off run above model_agreement read 2.11 to 5.04% on the patched circuit and missed 3% at four of the five corners, the most at ff_cold.
+
 ## Layout
 
 layout/lucai_layout.py draws the core in Magic in about 2 seconds: both halves mirrored, the two Rf side by side at the centre line with their dummy, M2 in its deep n-well, the pair interdigitated with dummies, and the four banks and the fixed arrays as unit-MIM arrays with dummy rings.
-`signoff run signoff/lucai_core.toml` (03:34 UTC on 2026-12-25, working tree) passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells (core 28,284 um2). Its one row, q_rf_extracted (Q at Y with Rf, code 16, pair off), runs on the drawn core alone with its bias from copies of the bias cell's output diodes (benches/rfq_core.sp) and is at least 1.10 (ff_hot), and its planted layout fault is caught. Its last line was SIGNOFF PASS.
+`signoff run signoff/lucai_core.toml` (06:00 UTC on 2026-12-25, working tree) passes DRC (Magic and KLayout), LVS and extraction for all five drawn cells (core 28,284 um2). Its one row, q_rf_extracted (Q at Y with Rf, code 16, pair off), runs on the drawn core alone with its bias from copies of the bias cell's output diodes (benches/rfq_core.sp) and is at least 1.10 (ff_hot), and its planted layout fault is caught. Its last line was SIGNOFF PASS.
 `make extracted` takes Magic's extraction from `signoff extract` and merges each transistor's fingers into one device (layout/merge_fingers.py and the speed note), and signoff/lucai.toml simulates that netlist for every bench, so every row above runs on the extracted core with the undrawn blocks (bias, amplitude control, buffer, divider) from their schematics.
 
 The extracted wiring capacitors sum to about 48 fF on each X node, 39 and 40 fF on YP and YN and 6.6 fF on each G node. G matters most, because Rf and the capacitance at G set the inductance: the first drawing carried 24.6 fF there and ran 34% slow at code 0. The fixed MIM arrays are six units on each X node and none on Y, where the wiring and the devices carry the capacitance. The layout failure notes give each step.
@@ -114,7 +155,7 @@ The picture is drawn by layout/snapshot.py in KLayout (`make plots`).
 
 ## Tools
 
-The project needs the tools of the chip machine: ngspice 45, xschem, Magic, KLayout, the sky130A kit under $PDK_ROOT, Python 3, and `signoff`, the sign-off command installed on the machine.
+The project needs the tools of the chip machine: ngspice 45 with d_cosim, xschem, Magic, KLayout, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with OpenSTA and the OpenROAD flow scripts in $FLOW_HOME, the sky130A kit under $PDK_ROOT, Python 3, and `signoff`, the sign-off command installed on the machine.
 NumPy and pytest come from PyPI into a virtual environment under build/ (`make venv`).
 signoff is the project's sign-off, and only a run whose last line is SIGNOFF PASS is signed off.
 `signoff run signoff/lucai.toml` runs every bench at every corner of the locked rows and compares the project's copy of the lock.
@@ -123,9 +164,11 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf cell from xschem/ into build/xschem/, draws the core into build/layout/, extracts it into build/extracted/ and builds the virtual environment |
+| `make` | netlists every leaf cell from xschem/ into build/xschem/, draws the core into build/layout/, extracts it into build/extracted/, compiles the model and builds the virtual environment |
 | `make sim` | runs the whole circuit's trim search at typical in one transient (the trim bench), one line a step; about 4 minutes |
 | `make extracted` | the core's extraction with merged fingers, which signoff/lucai.toml simulates |
+| `make model` | compiles the Verilog-A model into build/model/lucai_model.osdi (part of `make`) |
+| `make flow` | the trim logic through the stock OpenROAD flow on sky130hd into build/flow, with its slack at the slow and fast corners |
 | `make test` | runs the measurement and netlist tests in tests/ in the virtual environment |
 | `make signoff` | the whole sign-off of signoff/lucai.toml |
 | `signoff sim signoff/lucai.toml BENCH --corner C` | one bench at one corner (tt, ss_hot, ss_cold, ff_cold, ff_hot), while working |
@@ -161,10 +204,13 @@ The transistor benches were to fit 95 CPU minutes at five corners, so that the m
 |---|---|
 | xschem/ | leaf cells: lucai_bias, lucai_half, lucai_pair, lucai_level, lucai_bank (Y), lucai_bankx (X), lucai_buffer, lucai_div8 |
 | spice/ | lucai_core and lucai, hand-written SPICE above the leaf cells |
-| benches/ | plain ngspice decks and their shared fixtures |
-| lucai/ | measurements that the benches' post scripts run, and the trim search |
+| rtl/ | lucai_trim, the trim logic in SystemVerilog |
+| model/ | lucai_model, the Verilog-A model at Y |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script for the trim logic |
+| benches/ | plain ngspice decks and their shared fixtures, and the trim logic's Icarus benches |
+| lucai/ | measurements that the benches' post scripts run, the trim search on transistors, the model bench with its calibration, and the scripts of the rtl and flow benches |
 | layout/ | the Python script that draws the core in Magic, and the planted layout fault |
-| tests/ | pytest tests of the measurement code, and the planted circuit fault in tests/faults/ |
+| tests/ | pytest tests of the measurement code, and the planted circuit and logic faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, crossings, speed note, failures and plots |
 

@@ -32,11 +32,17 @@ The model bench (`build/venv/bin/python -m lucai.model`, bench `model`) fits the
 - Ls, Rs, Cp and Gp are fitted as cubics over the 32 codes, and ipk and vsat as quadratics through codes 0, 16 and 31. The bench writes lucai_fit.spice in its run folder, a subcircuit `lucai_fit yp yn b0 b1 b2 b3 b4` around one instance of the model with these coefficients.
 - The model runs alone at codes 0, 16 and 31 for 400 ns from a 2 fC kick into YP. Its frequency and swing are read from 200 ns on, and the bench stops if the swing of the second half of that window differs from the first by 1%.
 
-agree_pct is the worst of 100 |f_model / f_transistors - 1| over codes 0, 16 and 31. The bench also prints the fit's worst relative residual (fit_error_pct), the frequency shift that the cubics cause at the worst code (poly_error_pct), the tanh fit's worst error as a share of ipk, and the fitted elements at codes 0, 16 and 31 with the node's loss and Q at its zero phase and the pair's small-signal gain over that loss. The calibration with the trim logic is taken from lucai.calibrate, which is not written yet, so the bench ends with an error after printing its figures and the three model rows stay open.
+agree_pct is the worst of 100 |f_model / f_transistors - 1| over codes 0, 16 and 31. The bench also prints the fit's worst relative residual (fit_error_pct), the frequency shift that the cubics cause at the worst code (poly_error_pct), the tanh fit's worst error as a share of ipk, and the fitted elements at codes 0, 16 and 31 with the node's loss and Q at its zero phase and the pair's small-signal gain over that loss.
+
+## Calibration
+
+The bench then runs the calibration on the fitted model, in lucai/calibrate.py. lucai_trim is compiled by Icarus into the run folder and runs in ngspice's d_cosim. A 20 uA, 1 ns current pulse into YP starts the model. OpenVAF models are continuous in time, so an XSPICE adc_bridge with equal thresholds compares YP with YN and a d_fdiv divides by 8 into clk_div. REF is a 25 MHz pulse, and the reset goes high, low and high again, because Icarus starts every input at 0 and needs an edge. The code bits return to the model through a dac_bridge at 0 and 1 V. Bridges and d_cosim have 10 ps delays in place of the 1 ns defaults.
+
+Two cases run, one with REF from the start and one with REF starting 10 us after the reset is released. cal_time is the time from the later of the release and the first REF edge to DONE, and cal_error is the distance from 600 MHz of the model's frequency counted over 600 cycles from 0.2 us after DONE. The bench prints the worst of both cases and each case's code and frequency.
 
 ## Results
 
-The figures below come from `signoff sim signoff/lucai.toml model -j 2` at the five corners, on the circuit committed with this note. The bench took about 63 CPU seconds a corner.
+The figures below come from `signoff sim signoff/lucai.toml model -j 2` at the five corners, on the circuit committed with this note, and the whole sign-off run of 05:40 to 06:00 UTC on 2026-12-25 gave the same. The characterisation took about 63 CPU seconds a corner and the two calibrations about 30 more.
 
 | Corner | f transistors, code 0 / 16 / 31 (MHz) | f model (MHz) | pair-on AC zero phase (MHz) | agree_pct |
 |---|---|---|---|---|
@@ -54,6 +60,18 @@ The figures below come from `signoff sim signoff/lucai.toml model -j 2` at the f
 | ff_hot, code 31 | 178.2 | 292.8 | 504.0 | 260 | 99.2 | 145.1 | 76.3 / 81.0 |
 
 The model settles at every corner and code (drift under 0.001%).
+
+The calibration, from that sign-off run:
+
+| Corner | Code, REF on time | f after trim | Code, REF 10 us late | f after trim | cal_time | cal_error |
+|---|---|---|---|---|---|---|
+| tt | 15 | 596.22 MHz | 14 | 605.26 MHz | 15.51 us | 0.88% |
+| ss_hot | 11 | 600.12 MHz | 11 | 600.11 MHz | 15.51 us | 0.02% |
+| ss_cold | 9 | 599.20 MHz | 9 | 599.20 MHz | 15.51 us | 0.13% |
+| ff_cold | 16 | 595.85 MHz | 15 | 604.41 MHz | 15.51 us | 0.74% |
+| ff_hot | 12 | 599.08 MHz | 12 | 599.08 MHz | 15.51 us | 0.15% |
+
+With REF late the search starts from the first REF edge, 10 us after the reset, and ends 15.48 us later. At tt and ff_cold the two cases pick neighbouring codes on either side of 600 MHz. There the two bounding codes lie within one count of the same distance from 192, and a count can move by one with the phase of the window against the divided clock, so either pick is within the bound of half a step and one count.
 
 ## Where the model and the transistors part
 
