@@ -73,8 +73,8 @@ The plan's second revision took them all, and the circuit was redesigned to it.
      - The CPU budget was low for a top bench of about 171 transistors.
      - low
      - Budget raised, and planted faults aim at short benches.
-     - CI wall time, recorded in the README: 115 CPU minutes of the 200 before the model, the top bench and the
-       trim flow
+     - CI wall time, recorded in the README: 18.4 minutes on 8 cores and 113.6 CPU minutes of the 200 with the
+       model, the trim logic and its flow, before the top bench
    * - R1
      - The 600 MHz node CK ended at the divider, so the tile received only f/8.
      - high
@@ -272,8 +272,9 @@ No requirement was eased.
        change or a second enable, the buffer bench runs in one transient, and the benches that read Y leave the
        divider out.
        The top bench's share is case 23.
-     - CPU minutes per bench in the README, transistor benches at the five corners, .ci/run
-       104.3 CPU minutes in a fresh clone of commit b801d6f, over the 95 aimed at and listed in signoff/pending
+     - CPU minutes per bench in the README: .ci/run 113.6 CPU minutes in a fresh clone of commit abd632e with the
+       model, the logic and its flow, the transistor benches 92.8 of it by their run folders (98.6 in the clone of
+       b801d6f), listed in signoff/pending until the top bench is built
    * - 23
      - The top bench simulates about 16.5 us (388 reference cycles and 1 us of counting), 19 CPU minutes a corner
        at 69 CPU seconds per microsecond and 95 at five corners, and the late-REF case adds 19. With the

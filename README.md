@@ -25,7 +25,7 @@ The bias is a beta multiplier whose resistor is a MIM switched at the 25 MHz ref
 ## Results
 
 Every figure below comes from ngspice with the kit's models, with the drawn core from its extraction (layout/lucai_layout.py, `make extracted`) and the bias, amplitude control, buffer and divider from their schematics, which are not drawn yet.
-The figures come from a whole `signoff run signoff/lucai.toml` of the working tree at 05:40 to 06:00 UTC on 2026-12-25, whose circuit, logic and model are the ones committed with this README (its spec/table.md and values.csv, and its run logs for the sample figures, the headroom and the model). Every transistor figure in it equals that of the earlier whole run of the same circuit at 03:33 to 03:48 UTC, from which the mismatch, headroom and second-draw figures below were taken. The last line of `signoff run` says whether the whole is signed off, and signoff/pending lists every open item with its reason. signoff's table says 'on the schematic' for every row, and its notes name the undrawn cells that it simulated from their netlists; the core in these runs is the extracted one, which lucai_core's [[cell]] entry in signoff/lucai.toml names.
+The figures come from a whole `signoff run signoff/lucai.toml` of the working tree at 05:40 to 06:00 UTC on 2026-12-25, whose circuit, logic and model are the ones committed with this README (its spec/table.md and values.csv, and its run logs for the sample figures, the headroom and the model). Every transistor figure in it equals that of the earlier whole run of the same circuit at 03:33 to 03:48 UTC, from which the mismatch, headroom and second-draw figures below were taken. The last line of `signoff run` says whether the whole is signed off, and signoff/pending lists every open item with its reason. signoff's table says 'on the schematic' for every transistor row, and its notes name the undrawn cells that it simulated from their netlists; the core in these runs is the extracted one, which lucai_core's [[cell]] entry in signoff/lucai.toml names.
 
 The five corners are tt (1.8 V, 27 C, typical R and C), ss_hot (ss, 1.6 V, 105 C), ss_cold (ss, 1.6 V, -40 C) and ff_cold (ff, 1.95 V, -40 C), the last three with low R and C, and ff_hot (ff, 1.95 V, 105 C, high R and C). The switched-MIM bias makes high R and C raise the frequency, so the slow corners take low R and C.
 
@@ -177,26 +177,30 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 ## CPU time
 
-`.ci/run` in a fresh clone of commit b801d6f with an empty HOME took 15.4 minutes on 8 cores and 104.3 CPU minutes (user time of the whole script) from 04:14 to 04:30 UTC on 2026-12-25. Its sign-off of signoff/lucai.toml ended SIGNOFF OPEN, with every failed item in signoff/pending, signoff/lucai_core.toml ended SIGNOFF PASS, and its values.csv is the same as that of the working-tree run whose figures are given above.
-The table gives the minutes of single-thread ngspice runs per bench in that CI run, summed over corners and samples (wall time of each run, read from the run folders' file times, which the busy host inflates a little).
+`.ci/run` in a fresh clone of commit abd632e with an empty HOME (`CI=true`) took 18.4 minutes on 8 cores and 113.6 CPU minutes (user time of the whole script, 3.2 more of system time) from 06:10 to 06:28 UTC on 2026-12-25. Its sign-off of signoff/lucai.toml ended SIGNOFF OPEN, with every failed item in signoff/pending, signoff/lucai_core.toml ended SIGNOFF PASS, `make test` passed 213 tests, and its values.csv is the same as that of the working-tree run whose figures are given above.
+The table gives the minutes of each bench's runs in that CI run, summed over corners and samples (wall time of each single-thread run, read from the run folders' file times, which the busy host inflates a little).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| margin | 45 | 40.9 |
-| tune | 5 | 12.2 |
-| buffer | 5 | 12.1 |
-| stability | 5 | 8.1 |
-| bias | 5 | 6.2 |
-| startup | 5 | 6.2 |
-| planted circuit fault (bias bench at five corners) | 5 | 5.4 |
-| pn | 5 | 4.9 |
-| trim | 1 | 4.2 |
+| margin | 45 | 37.8 |
+| tune | 5 | 11.5 |
+| buffer | 5 | 10.9 |
+| stability | 5 | 7.9 |
+| planted level fault (model bench at five corners) | 5 | 7.8 |
+| model | 5 | 7.1 |
+| startup | 5 | 6.3 |
+| bias | 5 | 5.8 |
+| planted start-up fault (bias bench at five corners) | 5 | 5.8 |
+| pn | 5 | 4.6 |
+| trim | 1 | 4.3 |
 | power | 1 | 3.1 |
-| rfq | 5 | 0.7 |
-| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 5 | 0.5 (user time of its whole run at 03:34 UTC) |
+| flow | 1 | 1.9 |
+| rfq | 5 | 0.6 |
+| rtl, and the planted logic fault | 2 | under 0.1 |
+| lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 5 | 0.3 (its checks' own time) |
 
-The benches that read Y leave the divider out of their fixtures (the speed note, "The divider in the benches that read Y"). The planted bank fault (tests/faults/bank_weight.patch) needs a new layout and the tune bench at five corners, about 12 CPU minutes by this run's tune figure, and runs only with `signoff run --release`; CI runs the bias start-up fault in its place.
-The transistor benches were to fit 95 CPU minutes at five corners, so that the model, the top bench at five corners, the logic and its flow fit in the 200 CPU minutes that a 2-core machine has in CI's 120 minutes. `.ci/run` took 104.3, so that budget is missed by about a tenth and stands in signoff/pending; the margin samples and the tune and buffer benches are where most of it goes. On a 2-core machine the script should take about 55 minutes.
+The benches that read Y leave the divider out of their fixtures (the speed note, "The divider in the benches that read Y"). The planted bank fault (tests/faults/bank_weight.patch) needs a new layout and the tune bench at five corners, about 12 CPU minutes, and runs only with `signoff run --release`.
+The transistor benches were to fit 95 CPU minutes at five corners, and the model, the logic, the flow and the faults 30, so that the top bench at five corners (about 75) fits in the 200 CPU minutes that a 2-core machine has in CI's 120 minutes. In this run the transistor benches took 92.8 minutes by the table and the model, logic, flow and faults 22.6, against 98.6 for the same transistor benches in the previous CI run, so the split holds only narrowly and stands in signoff/pending until the top bench is built. On a 2-core machine the script should take about 60 minutes.
 
 ## Layout of the sources
 
