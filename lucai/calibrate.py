@@ -23,6 +23,17 @@ CASES = {"ontime": 0.0, "late": REF_LATE_S}
 
 # DECK
 
+def level_lines(bit):
+    """Reads one code bit after DONE; a measure that fails stops the run rather than leave a stale value."""
+    return "\n".join([f"let level{bit} = -1",
+                      f"meas tran level{bit} find v(b{bit}) at=$&t_from",
+                      f"if level{bit} < -0.5",
+                      f'  echo "calibration failed: code bit {bit} unread"',
+                      "  quit 1",
+                      "end",
+                      f'echo "figure bit{bit} $&level{bit}"'])
+
+
 def deck(fit_file, osdi, ref_delay, cycles=388):
     """A transient from reset to DONE and a frequency count after it, echoing 'figure NAME VALUE' lines."""
     period = 1 / REF_HZ
@@ -80,19 +91,41 @@ let t_first = -1
 let t_last = -1
 meas tran t_first when v(ydiff)=0 rise=1 from=$&t_from
 meas tran t_last when v(ydiff)=0 rise={COUNT_CYCLES + 1} from=$&t_from
-if t_last < 0
+if t_first < 0 or t_last < 0
   echo "calibration failed: fewer than {COUNT_CYCLES + 1} cycles after DONE"
   quit 1
 end
 let f_after = {COUNT_CYCLES} / (t_last - t_first)
 echo "figure frequency_hz $&f_after"
-{chr(10).join(f"meas tran level{bit} find v(b{bit}) at=$&t_from" + chr(10) + f'echo "figure bit{bit} $&level{bit}"' for bit in range(BITS))}
+{chr(10).join(level_lines(bit) for bit in range(BITS))}
 .endc
 .end
 """
 
 
 # LOG
+
+# When ngspice rejects a time step that Icarus has already run past, d_cosim's shim reports a time reversal
+# and holds Icarus until SPICE catches up, so the logic's events come that much early. A few picoseconds
+# against a 40 ns reference and a 13 ns divided clock are harmless, so reversals up to REVERSAL_S are counted
+# and any longer one, or any other error, fails the run.
+REVERSAL_S = 10e-12
+TROUBLE = re.compile(r"(?m)^.*\b(Error|error:|Timestep too small|aborted|singular matrix).*$")
+REVERSAL = re.compile(rf"^Error: time reversal \(({NUMBER})->({NUMBER})\) in Icarus Shim VPI!\s*$")
+
+
+def reversals(text):
+    """(count, longest in s) of the shim's time reversals in a log; any other error line raises."""
+    longest, count = 0.0, 0
+    for line in TROUBLE.finditer(text):
+        match = REVERSAL.fullmatch(line[0])
+        if not match:
+            raise MeasureError(f"the calibration's log reports: {line[0].strip()}")
+        step = float(match[1]) - float(match[2])
+        if not 0 <= step <= REVERSAL_S:
+            raise MeasureError(f"d_cosim ran the logic {step * 1e12:.1f} ps ahead of the circuit")
+        longest, count = max(longest, step), count + 1
+    return count, longest
 
 FIGURE = re.compile(rf"^figure (\w+) ({NUMBER})\s*$", re.M)
 FIGURE_START = re.compile(r"^figure\b.*$", re.M)
@@ -160,11 +193,13 @@ def run(folder, fit_file, osdi=None, root="."):
         text = (folder / f"calibrate_{name}.log").read_text(errors="replace")
         if done.returncode:
             raise MeasureError(f"calibration with REF {name} failed in ngspice (see calibrate_{name}.log)")
+        count, longest = reversals(text)
         done_s, frequency, code = read_log(text)
         time_us, error = case_result(done_s, frequency, delay)
         cases.append({"cal_time_us": time_us, "cal_error_pct": error})
         figures |= {f"cal_time_{name}_us": time_us, f"cal_error_{name}_pct": error, f"cal_code_{name}": code,
-                    f"cal_f_{name}_mhz": frequency / 1e6}
+                    f"cal_f_{name}_mhz": frequency / 1e6, f"cal_reversals_{name}": count,
+                    f"cal_reversal_{name}_ps": longest * 1e12}
     return worst(cases) | figures
 
 

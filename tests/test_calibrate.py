@@ -64,3 +64,31 @@ def test_deck_runs_long_enough_and_starts_reference_late():
     stop = float(text.split("\ntran ")[1].split()[1])
     assert stop > 10e-6 + 388 / 25e6 + 1e-6
     assert 'sim_args=["lucai_trim.vvp"]' in text
+
+
+def test_short_time_reversals_are_counted():
+    text = log() + ("Error: time reversal (1.0080135e-05->1.008013367e-05) in Icarus Shim VPI!\n"
+                    "Error: time reversal (1.1880135e-05->1.188013112e-05) in Icarus Shim VPI!\n")
+    count, longest = calibrate.reversals(text)
+    assert count == 2
+    assert longest == pytest.approx(3.88e-12, rel=1e-3)
+    assert calibrate.reversals(log()) == (0, 0.0)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (1.0080135e-05->1.0079e-05) in Icarus Shim VPI!",
+    "Error: time reversal (1.0079e-05->1.0080135e-05) in Icarus Shim VPI!",
+    "Error: no such vector t_done",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-6",
+])
+def test_long_reversal_or_other_error_fails(line):
+    with pytest.raises(MeasureError):
+        calibrate.reversals(log() + line + "\n")
+
+
+def test_deck_checks_every_measure_it_reads():
+    text = calibrate.deck("fit.spice", None, 0.0)
+    assert "if t_first < 0 or t_last < 0" in text
+    for bit in range(5):
+        assert f"if level{bit} < -0.5" in text
+    assert "pre_osdi" not in text

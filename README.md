@@ -62,6 +62,8 @@ The five corners are tt (1.8 V, 27 C, typical R and C), ss_hot (ss, 1.6 V, 105 C
 | flow_violations | none | 0 | | flow |
 | main_every_corner | at most 2% | not built (the top bench) | | |
 
+The model rows compare the Verilog-A model fitted at each corner with the extracted core (model_agreement) or run the calibration on that model (cal_time, cal_error). The rtl rows come from the RTL in Icarus and the flow rows from the routed netlist in OpenSTA.
+
 margin_gm_code31 is missed in one of the 40 samples. In sample 40 the halves alone put 29 mV between YP and YN, and the cross-coupled pair, whose gates take each other's drain at DC, doubles it to 56 mV at its operating point, so the pair carries 101 and 39 uA and its negative conductance falls by about a fifth. Three attempts are recorded in doc/attempts ("Code-31 margin"); the third shows in a scratch copy that gates coupled for AC alone lift sample 40 to 1.58, which needs a new drawing of the pair.
 
 | Frequency at code | 0 | 16 | 31 |

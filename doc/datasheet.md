@@ -24,7 +24,7 @@ RST_N releases the divider, and the trim logic lucai_trim searches CODE0..CODE4 
 
 ## Figures
 
-Worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless a corner is named; extracted core, from that run.
+Worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless a corner is named, from that run. Transistor figures run on the extracted core with the other blocks from their schematics. The model rows compare the Verilog-A model fitted at each corner with the extracted core, or run the calibration on that model, and the logic rows come from the RTL in Icarus and the routed netlist in OpenSTA.
 
 | Figure | Value | Corner | Bench |
 |---|---|---|---|

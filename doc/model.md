@@ -40,6 +40,8 @@ The bench then runs the calibration on the fitted model, in lucai/calibrate.py. 
 
 Two cases run, one with REF from the start and one with REF starting 10 us after the reset is released. cal_time is the time from the later of the release and the first REF edge to DONE, and cal_error is the distance from 600 MHz of the model's frequency counted over 600 cycles from 0.2 us after DONE. The bench prints the worst of both cases and each case's code and frequency.
 
+When ngspice rejects a time step that Icarus has already run past, d_cosim's shim logs a time reversal and holds Icarus until the circuit catches up, so the logic's events come that much early. The bench counts these and fails on any longer than 10 ps or on any other error in the log. In the sign-off run they came at tt with REF late (two, at most 3.9 ps) and at ff_cold with REF on time (one, 1.1 ps), against a 40 ns reference period and a 13 ns divided clock.
+
 ## Results
 
 The figures below come from `signoff sim signoff/lucai.toml model -j 2` at the five corners, on the circuit committed with this note, and the whole sign-off run of 05:40 to 06:00 UTC on 2026-12-25 gave the same. The characterisation took about 63 CPU seconds a corner and the two calibrations about 30 more.
