@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .measure import NUMBER, MeasureError
+from .measure import NUMBER, TROUBLE, MeasureError
 
 TARGET_HZ = 600e6
 REF_HZ = 25e6
@@ -110,7 +110,6 @@ echo "figure frequency_hz $&f_after"
 # against a 40 ns reference and a 13 ns divided clock are harmless, so reversals up to REVERSAL_S are counted
 # and any longer one, or any other error, fails the run.
 REVERSAL_S = 10e-12
-TROUBLE = re.compile(r"(?m)^.*\b(Error|error:|Timestep too small|aborted|singular matrix).*$")
 REVERSAL = re.compile(rf"^Error: time reversal \(({NUMBER})->({NUMBER})\) in Icarus Shim VPI!\s*$")
 
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,9 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: rows do not match the header {' '.join(names)}")
     return {name: data[:, index] for index, name in enumerate(names)}
 
+
+# Lines of an ngspice log that void its run
+TROUBLE = re.compile(r"(?m)^.*\b(Error|error:|Timestep too small|aborted|singular matrix).*$")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

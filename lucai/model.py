@@ -12,7 +12,7 @@ import numpy as np
 from . import calibrate as calibration
 from . import measure
 from .bench_resonator import zero_phase
-from .measure import NUMBER, MeasureError
+from .measure import NUMBER, TROUBLE, MeasureError
 
 CODES = 32
 COMPARED = (0, 16, 31)
@@ -48,7 +48,6 @@ SETTLED_DRIFT = 0.01
 
 IMPEDANCE = ["frequency", "zre", "zim"]
 HOLD_LINE = re.compile(rf"^hold (\w+) ({NUMBER})\s*$", re.M)
-TROUBLE = re.compile(r"(?m)^.*\b(Error|error:|Timestep too small|aborted|singular matrix).*$")
 
 
 # CODE DRIVE

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .measure import NUMBER, MeasureError, signoff_environment
+from .measure import NUMBER, TROUBLE, MeasureError, signoff_environment
 
 TARGET_HZ = 600e6
 DIVIDE = 8
@@ -196,7 +196,7 @@ def main():
     for line in STEP_START.finditer(text):
         print(line[0])
     try:
-        trouble = re.search(r"(?m)^.*\b(Error|error:|Timestep too small|aborted).*$", text)
+        trouble = TROUBLE.search(text)
         if done.returncode or trouble:
             raise MeasureError(f"ngspice failed: {trouble[0] if trouble else done.returncode}; see {folder}/trim.log")
         code, frequency, seen = result(read_steps(text))
