@@ -332,3 +332,9 @@ No requirement was eased.
        1.8 times the swing and parts the transistors from the model fitted to them.
      - planted fault tests/faults/level_reference.patch, whole sign-off of 05:40 UTC on 2026-12-25: caught by model_agreement, 2.11 to 5.04% at
        the five corners, missed 3% at four of them
+   * - 28
+     - The documents did not say that the code is held from DONE, so the 2% holds only at the trim's supply and
+       temperature.
+     - low
+     - The datasheet's Operation and the README's Trim logic say so.
+     - none; a change to the documents

@@ -111,7 +111,7 @@ The start-up figure is the time to the first peak above 90% of the settled swing
 
 ## Trim logic
 
-rtl/lucai_trim.sv is the power-up search. After the reset is released it raises osc_en and waits 48 reference cycles, of which the first two are the reset synchroniser's, so that the bias and the amplitude have settled even when REF starts late. It then runs five steps from the MSB. Each step sets its bit, waits 3 cycles for the frequency and the swing to settle, and counts CLK_OUT over 64 reference cycles. The counter runs on CLK_OUT, gated by a window that a two-flop synchroniser brings over from the reference domain, and the reference domain reads the count one cycle after the window closes, when it has stopped. A bit is kept when the count exceeds 192, that is when the oscillator runs above 600 MHz. The two codes that bound 600 MHz have both been counted by the end, and the one whose count is nearer 192 is chosen. Code 0 is the exception, since it is never counted, so code 1 is chosen there only when its count is within 3 of 192. done rises 388 reference cycles (15.52 us) after the release.
+rtl/lucai_trim.sv is the power-up search. After the reset is released it raises osc_en and waits 48 reference cycles, of which the first two are the reset synchroniser's, so that the bias and the amplitude have settled even when REF starts late. It then runs five steps from the MSB. Each step sets its bit, waits 3 cycles for the frequency and the swing to settle, and counts CLK_OUT over 64 reference cycles. The counter runs on CLK_OUT, gated by a window that a two-flop synchroniser brings over from the reference domain, and the reference domain reads the count one cycle after the window closes, when it has stopped. A bit is kept when the count exceeds 192, that is when the oscillator runs above 600 MHz. The two codes that bound 600 MHz have both been counted by the end, and the one whose count is nearer 192 is chosen. Code 0 is the exception, since it is never counted, so code 1 is chosen there only when its count is within 3 of 192. done rises 388 reference cycles (15.52 us) after the release. The code is held from done until the next reset, so the 2% is reached at the supply and temperature of the trim. After that the frequency moves with temperature and supply, and only a new trim, started by a reset, brings it back.
 
 | Port | Direction | Description |
 |---|---|---|

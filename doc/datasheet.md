@@ -10,6 +10,7 @@ The supply ramps up with REF running, and the bias settles within about 1 us of 
 With EN low the pair is off, its tail gate TG rests on NB, and the resonator holds its operating point.
 When EN rises the pair starts from TG = NB (24 tail units). The oscillation grows within a few nanoseconds at most corners, overshoots, and the amplitude control brings the swing at Y to 50 to 81 mV a side. At ff_cold the pair has almost no margin at the start tail, and the control raises TG first, so the swing takes up to 37 ns.
 RST_N releases the divider, and the trim logic lucai_trim searches CODE0..CODE4 for the code whose divided clock is nearest 75 MHz against REF. It raises EN, waits 48 reference cycles, counts CLK_OUT over 64 reference cycles for each of the five bits from the MSB, picks the nearer of the two codes that bound 600 MHz and raises DONE 388 reference cycles (15.52 us) after its reset is released.
+The code is held from DONE until the next reset, so the 2% is reached at the supply and temperature of the trim. After that the frequency moves with temperature and supply, and only a new trim, started by a reset, brings it back.
 
 ## Blocks
 
