@@ -179,30 +179,30 @@ signoff is the project's sign-off, and only a run whose last line is SIGNOFF PAS
 
 ## CPU time
 
-`.ci/run` in a fresh clone of commit abd632e with an empty HOME (`CI=true`) took 18.4 minutes on 8 cores and 113.6 CPU minutes (user time of the whole script, 3.2 more of system time) from 06:10 to 06:28 UTC on 2026-12-25. Its sign-off of signoff/lucai.toml ended SIGNOFF OPEN, with every failed item in signoff/pending, signoff/lucai_core.toml ended SIGNOFF PASS, `make test` passed 213 tests, and its values.csv is the same as that of the working-tree run whose figures are given above.
-The table gives the minutes of each bench's runs in that CI run, summed over corners and samples (wall time of each single-thread run, read from the run folders' file times, which the busy host inflates a little).
+`.ci/run` in a fresh clone of commit bd0a49d with an empty HOME (`CI=true`) took 20.2 minutes on 8 cores and 125.5 CPU minutes (user time of the whole script, 3.5 more of system time) from 14:45 to 15:05 UTC on 2026-12-25. Its sign-off of signoff/lucai.toml ended SIGNOFF OPEN, with every failed item in signoff/pending, signoff/lucai_core.toml ended SIGNOFF PASS and `make test` passed 219 tests. The same benches took 113.6 CPU minutes in the fresh-clone run of abd632e (06:10 to 06:28 UTC) and 101.0 in that of 2980031 (06:58 to 07:14 UTC), so the time of one run on this host spreads by about a quarter.
+The table gives the minutes of each bench's runs in the run of bd0a49d, summed over corners and samples (wall time of each single-thread run, first to last file of its run folder, which the busy host inflates a little).
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| margin | 45 | 37.8 |
-| tune | 5 | 11.5 |
-| buffer | 5 | 10.9 |
-| stability | 5 | 7.9 |
-| planted level fault (model bench at five corners) | 5 | 7.8 |
-| model | 5 | 7.1 |
-| startup | 5 | 6.3 |
-| bias | 5 | 5.8 |
-| planted start-up fault (bias bench at five corners) | 5 | 5.8 |
-| pn | 5 | 4.6 |
-| trim | 1 | 4.3 |
-| power | 1 | 3.1 |
-| flow | 1 | 1.9 |
-| rfq | 5 | 0.6 |
+| margin | 45 | 43.4 |
+| buffer | 5 | 12.4 |
+| tune | 5 | 11.4 |
+| stability | 5 | 9.0 |
+| planted level fault (model bench at five corners) | 5 | 8.4 |
+| model | 5 | 7.9 |
+| bias | 5 | 6.8 |
+| planted start-up fault (bias bench at five corners) | 5 | 6.1 |
+| startup | 5 | 6.0 |
+| trim | 1 | 4.9 |
+| pn | 5 | 4.8 |
+| power | 1 | 4.0 |
+| flow | 1 | 2.1 |
+| rfq | 5 | 0.7 |
 | rtl, and the planted logic fault | 2 | under 0.1 |
 | lucai_core: DRC, LVS, extraction, rfq on the extracted core, layout fault | 5 | 0.3 (its checks' own time) |
 
 The benches that read Y leave the divider out of their fixtures (the speed note, "The divider in the benches that read Y"). The planted bank fault (tests/faults/bank_weight.patch) needs a new layout and the tune bench at five corners, about 12 CPU minutes, and runs only with `signoff run --release`.
-The transistor benches were to fit 95 CPU minutes at five corners, and the model, the logic, the flow and the faults 30, so that the top bench at five corners (about 75) fits in the 200 CPU minutes that a 2-core machine has in CI's 120 minutes. In this run the transistor benches took 92.8 minutes by the table and the model, logic, flow and faults 22.6, against 98.6 for the same transistor benches in the previous CI run, so the split holds only narrowly and stands in signoff/pending until the top bench is built. On a 2-core machine the script should take about 60 minutes.
+The transistor benches were to fit 95 CPU minutes at five corners, and the model, the logic, the flow and the faults 30, so that the top bench at five corners (about 75) fits in the 200 CPU minutes that a 2-core machine has in CI's 120 minutes. In this run the transistor benches took 103.4 minutes by the table and the model, logic, flow and faults 24.6, against 92.8 and 22.6 in the run of abd632e, so the transistor benches overran their share in this run, and the split stands in signoff/pending until the top bench is built. On a 2-core machine the 125.5 CPU minutes of this run come to about 65 minutes; that was estimated, not run.
 
 ## Layout of the sources
 
